@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import DeadBiasError, InputError  # noqa: E402
+from measure import bias, intercept, loop, noise, settle, sparam  # noqa: E402
+from measure.ngspice import check_log, read_wrdata  # noqa: E402
+from measure.report import print_figure  # noqa: E402
+
+BAND = (6.0e9, 8.5e9)
+CENTER_HZ = 7.25e9
+SOURCE_OHM = 50.0
+
+# -40 dbm available from 50 ohm
+WAKE_EMF_V = 6.3246e-3
+WAKE_EVENT_S = 20e-9
+WAKE_HOLD_S = 60e-9
+
+# two tones of -25 dbm each
+TONE_DBM = -25.0
+TONE_WINDOW_S = (30e-9, 50e-9)
+
+IDD_DESIGN_A = 12.6e-3
+IREF_DESIGN_A = 50e-6
+REF_RESISTOR_OHM = 4000.0
+
+
+def read_printed(path):
+    """Values written by ngspice's `print NAME > FILE`, one 'name = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.()\[\]#,]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise InputError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: {line!r}") from None
+        if not np.isfinite(value):
+            raise InputError(f"{path}:{number}: not finite: {line!r}")
+        values[match.group(1)] = value
+    if not values:
+        raise InputError(f"{path}: no values")
+    return values
+
+
+def time_mean(t, y, t_start, t_stop):
+    """Time-weighted mean of y over [t_start, t_stop] of a non-uniform record."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.shape != y.shape:
+        raise InputError("record too short or of unequal lengths")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise InputError(f"window {t_start:g}..{t_stop:g} s outside the record {t[0]:g}..{t[-1]:g} s")
+    grid = np.linspace(t_start, t_stop, 4001)
+    return float(np.mean(np.interp(grid, t, y)))
+
+
+def alive(run, minimum_a=0.5 * IDD_DESIGN_A):
+    idd = read_printed(run / "op.txt")["idd"]
+    if idd < minimum_a:
+        raise DeadBiasError(f"enabled supply current {idd * 1e3:.3f} mA is below {minimum_a * 1e3:.2f} mA")
+    return idd
+
+
+def post_sp(run):
+    alive(run)
+    data = read_wrdata(run / "sp.dat")
+    f = data["frequency"].real
+    s11, s12, s21, s22 = (data[name] for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2"))
+    print_figure("s21_min_db", sparam.band_min_db(f, s21, *BAND))
+    print_figure("s11_max_db", sparam.band_max_db(f, s11, *BAND))
+    print_figure("s21_center_db", sparam.db20(sparam.value_at(f, s21, CENTER_HZ)))
+    print_figure("mu_min", float(np.min(sparam.mu(s11, s12, s21, s22))))
+
+
+def post_noise(run):
+    alive(run)
+    data = read_wrdata(run / "noise.dat")
+    f = data["frequency"].real
+    print_figure("nf_max_db", noise.band_max_nf_db(f, data["inoise_spectrum"].real, SOURCE_OHM, *BAND))
+
+
+def post_psr(run):
+    alive(run)
+    data = read_wrdata(run / "psr.dat")
+    f = data["frequency"].real
+    print_figure("supply_gain_max_db", sparam.band_max_db(f, data["ripple_out"], 1e6, 1e9))
+
+
+def settle_to_percent(t, v, v_final, t_event, percent=1.0):
+    """Time after t_event of the last sample outside +/-percent of v_final."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or v_final == 0:
+        raise InputError("bad record or zero final value")
+    outside = np.abs(v - v_final) > abs(v_final) * percent / 100.0
+    after = t >= t_event
+    if outside[-1]:
+        raise InputError("still outside the band at the end of the record")
+    late = np.nonzero(outside & after)[0]
+    return 0.0 if late.size == 0 else float(t[late[-1] + 1] - t_event)
+
+
+def post_wake(run):
+    op = read_printed(run / "op.txt")
+    alive(run)
+    gain_ac = abs(read_wrdata(run / "ac.dat")["gain_ac"][0])
+    data = read_wrdata(run / "wake.dat")
+    t = data["time"]
+    t_env, amp = settle.tone_envelope(t, data["out"], CENTER_HZ, WAKE_EVENT_S, t[-1])
+    settled = gain_ac * WAKE_EMF_V
+    settle_s = settle.settle_time(t_env, amp, settled, WAKE_EVENT_S, tol_db=1.0, hold=WAKE_HOLD_S)
+    for node in ("vb1", "vb3", "vbs"):
+        ns = settle_to_percent(t, data[node], op[node], WAKE_EVENT_S) * 1e9
+        print(f"{node} within 1% of its operating point {ns:.1f} ns after enable")
+    print_figure("settle_ns", settle_s * 1e9)
+    late = t_env >= t[-1] - 30e-9
+    print_figure("gain_db", settle.transducer_gain_db(float(np.mean(amp[late])), WAKE_EMF_V))
+
+
+def post_pd(run):
+    data = read_wrdata(run / "pd.dat")
+    print_figure("idd_ua", time_mean(data["time"], data["idd"], 200e-9, 300e-9) * 1e6)
+
+
+def post_power(run):
+    data = read_wrdata(run / "power.dat")
+    t = data["time"]
+    i_ref = time_mean(t, data["vref"], 250e-9, 300e-9) / REF_RESISTOR_OHM
+    i_supply = time_mean(t, data["idd"], 250e-9, 300e-9)
+    print(f"reference current {i_ref * 1e6:.2f} uA (design {IREF_DESIGN_A * 1e6:.0f} uA)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print_figure("p_mw", bias.power_mw(vdd, i_supply, i_ref, IREF_DESIGN_A))
+
+
+def post_startup(run):
+    op = read_printed(run / "op.txt")
+    data = read_wrdata(run / "startup.dat")
+    t = data["time"]
+    ramp = time_mean(t, data["vref"], 11.5e-6, 12.0e-6)
+    edge = time_mean(t, data["vref"], 13.5e-6, 14.0e-6)
+    print(f"reference voltage: operating point {op['vref']:.4f} V, after ramp {ramp:.4f} V, after enable edge {edge:.4f} V")
+    print_figure("bias_ratio", bias.bias_ratio(op["vref"], ramp, edge, 0.5 * IREF_DESIGN_A * REF_RESISTOR_OHM))
+
+
+def post_loop(run):
+    alive(run)
+    one = read_wrdata(run / "loop1.dat")
+    two = read_wrdata(run / "loop2.dat")
+    f = one["frequency"].real
+    gain = loop.tian_loop_gain(one["v_break"], one["i_break"], two["v_break"], two["i_break"])
+    print_figure("phase_margin_deg", loop.phase_margin_deg(f, gain))
+
+
+def post_iip3(run):
+    alive(run)
+    data = read_wrdata(run / "iip3.dat")
+    print_figure("iip3_dbm", intercept.iip3_dbm(data["time"], data["out"], 7.2e9, 7.3e9, *TONE_WINDOW_S, TONE_DBM))
+
+
+POSTS = {name[5:]: function for name, function in globals().items() if name.startswith("post_")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        sys.exit(f"usage: post.py {{{','.join(sorted(POSTS))}}}")
+    run = Path(os.environ["SIGNOFF_DIR"])
+    check_log((run / "run.log").read_text())
+    POSTS[argv[1]](run)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,44 @@
+from .checks import positive_scalar, real_scalar
+from .errors import DeadBiasError, InputError
+
+
+def bias_ratio(i_op, i_ramp, i_edge, i_min):
+    """Start-up figure: the ratio to i_op lying farther from 1.
+
+    i_op is the reference current at the running operating point, found with
+    a nodeset. i_ramp and i_edge are the same current after a slow supply ramp
+    and after an enable edge, so a start that stays at zero current in either
+    path gives 0.
+    """
+    i_op = real_scalar("i_op", i_op)
+    i_ramp = real_scalar("i_ramp", i_ramp)
+    i_edge = real_scalar("i_edge", i_edge)
+    i_min = positive_scalar("i_min", i_min)
+    if i_op < i_min:
+        raise DeadBiasError(
+            f"reference current {i_op:.4g} A at the operating point is below {i_min:.4g} A"
+        )
+    ramp_ratio = i_ramp / i_op
+    edge_ratio = i_edge / i_op
+    return ramp_ratio if abs(ramp_ratio - 1.0) >= abs(edge_ratio - 1.0) else edge_ratio
+
+
+def power_mw(vdd, i_supply, i_ref, i_ref_design):
+    """Supply power in mW, refused when the reference current shows a dead bias.
+
+    i_supply is the current drawn from the supply, positive.
+    """
+    vdd = positive_scalar("vdd", vdd)
+    i_supply = real_scalar("i_supply", i_supply)
+    i_ref = real_scalar("i_ref", i_ref)
+    i_ref_design = positive_scalar("i_ref_design", i_ref_design)
+    if i_ref < 0.5 * i_ref_design:
+        raise DeadBiasError(
+            f"reference current {i_ref:.4g} A is below half its design value {i_ref_design:.4g} A"
+        )
+    if i_supply <= 0.0:
+        raise InputError(
+            f"i_supply = {i_supply:.4g} A: the drawn current must be positive "
+            "(ngspice reports a sourcing supply as negative)"
+        )
+    return vdd * i_supply * 1e3
