@@ -30,7 +30,7 @@ wrdata ac.dat gain_ac
 
 * power-down at t = 0 from the pwl, enable at 20 ns
 save v(rf_out) v(vss) v(en) v(xdut.xmacro.vb1) v(xdut.xmacro.xcore.vb3) v(xdut.xmacro.xcore.vbs) v(xdut.xmacro.xcore.enh)
-tran 5p 400n 0 5p
+tran 3p 400n 0 3p
 let out = v(rf_out) - v(vss)
 let vb1 = v(xdut.xmacro.vb1) - v(vss)
 let vb3 = v(xdut.xmacro.xcore.vb3) - v(vss)

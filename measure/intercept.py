@@ -72,7 +72,7 @@ def iip3_dbm(t, v, f1, f2, t_start, t_stop, p_in_dbm):
 
     def amplitude(bin_index):
         phase = np.exp(-2j * np.pi * bin_index * np.arange(count) / count)
-        return 2.0 * abs(samples @ phase) / count
+        return 2.0 * abs(np.sum(samples * phase)) / count
 
     # noise floor
     empty = _empty_bins(bin_f1, bin_f2, count)

@@ -111,9 +111,9 @@ def read_wrdata(path):
     return vectors
 
 
-# Messages of ngspice 45. The transient-op lines mean that Newton, gmin and
-# source stepping all failed and the operating point came from a pseudo
-# transient run instead.
+# messages of ngspice 45, checked in order, first match per line
+# the transient-op lines mean that Newton, gmin and source stepping all failed
+# and the operating point came from a pseudo-transient run instead
 LOG_PATTERNS = (
     ("transient_op_started", r"Transient op started", OperatingPointError),
     ("transient_op_finished", r"Transient op finished successfully", OperatingPointError),

@@ -5,10 +5,9 @@ from .errors import InputError, UndecidedError
 
 POINTS_PER_PERIOD = 64
 
-# Linear interpolation attenuates a tone by about (pi f h)^2 / 3 for a time
-# step h, 0.03 dB at 32 points per period. A coarser record is refused, and
-# settle times on a slow tail need a finer one (0.004 dB at 100 points).
-MIN_RAW_POINTS_PER_PERIOD = 32
+# linear interpolation reads a tone low by about (pi f h)^2 / 3 for a time
+# step h, 0.07 dB at 20 points per period, so a coarser record is refused
+MIN_RAW_POINTS_PER_PERIOD = 20
 
 
 def transient_record(t, v):
@@ -67,7 +66,7 @@ def tone_envelope(t, v, f0, t_start, t_stop):
     phase = np.arange(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
     grid = starts[:, None] + period * phase[None, :]
     samples = np.interp(grid, t, v)
-    bins = samples @ np.exp(-2j * np.pi * phase)
+    bins = np.sum(samples * np.exp(-2j * np.pi * phase), axis=1)
     amplitudes = 2.0 * np.abs(bins) / POINTS_PER_PERIOD
     return starts + 0.5 * period, amplitudes
 

@@ -84,7 +84,7 @@ def test_window_outside_record_raises():
 
 
 def test_coarse_record_raises():
-    t = np.linspace(0.0, WINDOW, 20001)
+    t = np.linspace(0.0, WINDOW, 12001)
     with pytest.raises(UndecidedError):
         iip3_dbm(t, tones(t, (1.0, 1.0, 1e-3, 1e-3)), F1, F2, 0.0, WINDOW, -20.0)
 

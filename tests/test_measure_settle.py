@@ -53,7 +53,7 @@ def test_envelope_refuses_window_outside_record():
 
 
 def test_envelope_refuses_coarse_record():
-    t = np.linspace(0, 10e-9, 301)
+    t = np.linspace(0, 10e-9, 181)
     with pytest.raises(UndecidedError):
         tone_envelope(t, tone(t, 0.3), F0, 0.0, 10e-9)
 

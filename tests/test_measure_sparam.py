@@ -79,6 +79,15 @@ def test_mu_of_matched_pi_attenuator():
     assert mu(0.0, 0.5, 0.5, 0.0) == pytest.approx(4.0)
 
 
+def test_mu_of_series_reactance_into_shunt_resistor():
+    # +50j ohm in series, then 25 ohm to ground: ABCD = [[1+2j, 1j], [2, 1]]
+    # normalised, d = 4+3j, S11 = (-2+3j)/d, S22 = (-2-1j)/d, S21 = S12 = 2/d
+    # S22 - Delta conj(S11) = -8/25 and |S12 S21| = 4/25, so mu = (12/25) / (12/25)
+    # a source of -50j ohm tunes the reactance out and shorts the output
+    d = 4 + 3j
+    assert mu((-2 + 3j) / d, 2 / d, 2 / d, (-2 - 1j) / d) == pytest.approx(1.0)
+
+
 def test_mu_of_negative_resistance_port():
     # -100 ohm shunt across a through line, y = -1/2 normalised
     # S11 = S22 = -y/(2+y) = 1/3, S21 = S12 = 2/(2+y) = 4/3, Delta = -5/3

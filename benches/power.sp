@@ -1,0 +1,22 @@
+power drawn from the supply pin, enabled, no signal
+.include ../circuits/lna.sp
+.include fixture.sp
+xdut rf_in rf_out en vdd vss lna
+
+vsupply vdd_board 0 {vdd}
+ven en_pwl 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
+rsource rf_in 0 50
+rmixer rf_out vss 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save i(vsupply) v(xdut.xmacro.xcore.xbias.vres) v(vss)
+tran 0.1n 300n
+let idd = -i(vsupply)
+let vref = v(xdut.xmacro.xcore.xbias.vres) - v(vss)
+wrdata power.dat idd vref
+.endc
+.end

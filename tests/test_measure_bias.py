@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from measure import DeadBiasError, InputError
+from measure.bias import bias_ratio, power_mw
+
+I_OP = 100e-6
+I_MIN = 10e-6
+
+
+@pytest.mark.parametrize(
+    "i_ramp, i_edge, expected",
+    [
+        (98e-6, 103e-6, 1.03),
+        (103e-6, 98e-6, 1.03),
+        (0.0, 100e-6, 0.0),
+        (100e-6, 0.0, 0.0),
+        (100e-6, 100e-6, 1.0),
+    ],
+)
+def test_ratio_farther_from_one_wins(i_ramp, i_edge, expected):
+    assert bias_ratio(I_OP, i_ramp, i_edge, I_MIN) == pytest.approx(expected)
+
+
+def test_dead_operating_point():
+    with pytest.raises(DeadBiasError):
+        bias_ratio(5e-6, 5e-6, 5e-6, I_MIN)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (np.nan, 1e-4, 1e-4, I_MIN),
+        (I_OP, None, 1e-4, I_MIN),
+        (I_OP, 1e-4, "1e-4", I_MIN),
+        (I_OP, 1e-4, 1e-4, 0.0),
+    ],
+)
+def test_ratio_refuses_garbled_input(arguments):
+    with pytest.raises(InputError):
+        bias_ratio(*arguments)
+
+
+def test_power():
+    assert power_mw(1.2, 12.5e-3, 100e-6, 100e-6) == pytest.approx(15.0)
+    assert power_mw(1.2, 12.5e-3, 51e-6, 100e-6) == pytest.approx(15.0)
+
+
+def test_power_with_dead_reference():
+    with pytest.raises(DeadBiasError):
+        power_mw(1.2, 12.5e-3, 49e-6, 100e-6)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (1.2, -12.5e-3, 100e-6, 100e-6),
+        (1.2, 0.0, 100e-6, 100e-6),
+        (0.0, 12.5e-3, 100e-6, 100e-6),
+        (1.2, np.inf, 100e-6, 100e-6),
+        (1.2, 12.5e-3, 100e-6, 0.0),
+    ],
+)
+def test_power_refuses_garbled_input(arguments):
+    with pytest.raises(InputError):
+        power_mw(*arguments)
