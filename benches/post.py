@@ -28,7 +28,7 @@ TONE_WINDOW_S = (30e-9, 50e-9)
 
 IDD_DESIGN_A = 12.6e-3
 IREF_DESIGN_A = 50e-6
-REF_RESISTOR_OHM = 4000.0
+REF_RESISTOR_OHM = 3000.0
 
 
 def read_printed(path):

@@ -2,7 +2,7 @@
 .subckt input_stage x fb a vdd vss enh vbs
 
 * input pair
-xm1 d1 x vss vss sg13_lv_nmos w=320u l=0.13u ng=64
+xm1 d1 x vss vss sg13_lv_nmos w=380u l=0.13u ng=76
 xm1c a cg d1 vss sg13_lv_nmos w=200u l=0.13u ng=40
 xrl1 a vdd vss rppd w=6u l=3.3u
 
