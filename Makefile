@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 BENCHES = sp noise psr wake pd power loop startup iip3
 
-.PHONY: all setup tables typical test signoff clean
+.PHONY: all setup tables typical test signoff bias-bench clean
 
 all: typical
 
@@ -21,6 +21,9 @@ typical: tables
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+bias-bench: setup
+	$(PYTHON) benches/blocks/bias_tb.py --workdir build/bias_tb
 
 signoff: tables
 	$(SIGNOFF) run $(CONFIG)

@@ -2,20 +2,21 @@
 .subckt input_stage x fb a vdd vss enh vbs
 
 * input pair
-xm1 d1 x vss vss sg13_lv_nmos w=380u l=0.13u ng=76
-xm1c a cg d1 vss sg13_lv_nmos w=200u l=0.13u ng=40
-xrl1 a vdd vss rppd w=6u l=3.3u
+xm1 d1 x vss vss sg13_lv_nmos w=380u l=0.13u ng=76 ; 5.7 ma, 15 ua/um, gm/id 11.5, ft 20 ghz, gamma 0.84
+xm1c a cg d1 vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 28.5 ua/um, gm/id 9.4, small drain cap on d1
+xrl1 a vdd vss rppd w=6u l=3.3u ; 148 ohm, a1 near 6 with l_d1
 
 * cascode gate held quiet at rf
-xrcg enh cg vss rppd w=1u l=0.7u
-xccg cg vss cap_cmim w=36u l=36u
+* enh comes from logic, so its noise reaches the output through m1c unless filtered here.
+xrcg enh cg vss rppd w=1u l=0.7u ; 217 ohm
+xccg cg vss cap_cmim w=36u l=36u ; 2.0 pf
 
 * follower and its sink
-xm2 vdd a f vss sg13_lv_nmos w=50u l=0.13u ng=10
-xm2s f vbs s2 vss sg13_lv_nmos w=100u l=0.25u ng=20
-xm2f s2 enh vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xm2 vdd a f vss sg13_lv_nmos w=50u l=0.13u ng=10 ; 1 ma, 20 ua/um, gm/id 10.5
+xm2s f vbs s2 vss sg13_lv_nmos w=100u l=0.25u ng=20 ; 10 ua/um, gm/id 12.1, vdsat 0.16 v
+xm2f s2 enh vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ; footer, triode, under 50 mv
 
 * feedback to the gate
-xrf f nf vss rppd w=4u l=3.0u
-xcf nf fb cap_cmim w=36u l=36u
+xrf f nf vss rppd w=4u l=3.0u ; 203 ohm, r_f + 1/gm2 = r_s (1 + a2 a1)
+xcf nf fb cap_cmim w=36u l=36u ; 2.0 pf, 11 ohm at 7.25 ghz
 .ends input_stage

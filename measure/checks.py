@@ -19,8 +19,8 @@ def _as_array(name, values, dtype):
     return array.astype(dtype)
 
 
-def real_array(name, values, min_size=1):
-    array = _as_array(name, values, float)
+def _vector(name, values, dtype, min_size):
+    array = _as_array(name, values, dtype)
     if array.ndim != 1:
         raise InputError(f"{name}: expected a 1-D array, got shape {array.shape}")
     if array.size < min_size:
@@ -28,17 +28,14 @@ def real_array(name, values, min_size=1):
     if not np.all(np.isfinite(array)):
         raise InputError(f"{name}: contains NaN or inf")
     return array
+
+
+def real_array(name, values, min_size=1):
+    return _vector(name, values, float, min_size)
 
 
 def complex_array(name, values, min_size=1):
-    array = _as_array(name, values, complex)
-    if array.ndim != 1:
-        raise InputError(f"{name}: expected a 1-D array, got shape {array.shape}")
-    if array.size < min_size:
-        raise InputError(f"{name}: {array.size} points, at least {min_size} needed")
-    if not np.all(np.isfinite(array)):
-        raise InputError(f"{name}: contains NaN or inf")
-    return array
+    return _vector(name, values, complex, min_size)
 
 
 def real_scalar(name, value):

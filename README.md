@@ -1,0 +1,73 @@
+# alkwake-radar-lna
+
+alkwake-radar-lna is a hard-macro low-noise amplifier in IHP SG13G2 for the receiver of an
+ultra-wideband impulse-radar chip. It covers 6.0 to 8.5 GHz with at least 10 dB of S21 and a
+noise figure of at most 5 dB. It runs from the 1.2 V rail that it shares with the digital
+baseband, sleeps between radar frames with en low, and returns to full gain in a known time
+after en rises.
+
+The input stage is a cascoded common-source transistor with active shunt-shunt feedback
+through a source follower, which sets a broadband match near 1/gm and partly cancels the
+input transistor's channel noise. A cascode gain stage with series peaking and a source
+follower into the mixer's 50-ohm input follow it. A bias block with start-up, RC-filtered
+gate biases, a wake boost and power-down switches completes the amplifier. The design is
+described in doc/design.rst.
+
+```
+              +---------------------+      +-------------------+      +--------------+
+ rf_in --C_in-+ x  input stage      | a    | gain stage        | b    | buffer       | rf_out
+              |   M1, cascode M1C   +------+ M3, L_pk, M4      +------+ M5, C_out    +---+--- mixer
+              |   follower M2       |      | load L_d2, R_L2   |      | sink M6      |   |    50 ohm
+              |   R_F, C_F to x     |      +-------------------+      +--------------+  L_out
+              |   load L_d1, R_L1   |
+              +----------+----------+
+                     L_in to vb1
+
+   bias: reference with start-up, replicas, RC filters, wake boost and enable inverters
+   (vb1, vb3, vbs, enh); decap across vdd and vss
+```
+
+## Results
+
+Every figure below comes from the schematic of lna_core at the corners of
+signoff/lna.limits.toml, with the inductor models and the test fixture of benches/fixture.sp.
+Each was made by `signoff sim signoff/lna.toml BENCH --corner CORNER` (mismatch rows with 20
+fixed-seed samples at tt). No layout exists yet, so no figure is from an extracted netlist.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make typical` | installs the Python packages, builds the gm/ID tables, and runs every bench at the typical corner (the main job) |
+| `make test` | installs the Python packages and runs the tests of the measurement code and the sizing script |
+
+`make signoff` runs the whole sign-off, `signoff run signoff/lna.toml`, over every corner,
+mismatch and the planted fault. It takes about ten minutes on 8 cores.
+
+## Required tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models and the sg13g2_buf_1 cell of the enable driver |
+| python3 with numpy, pytest, matplotlib | post-processing, sizing tables and tests (requirements.txt) |
+| GNU make, patch | the Makefile, and the planted fault of the sign-off |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | one subcircuit a block (doc/design.rst lists them) |
+| benches/ | the ngspice decks, the fixture and post.py, which turns each run's data into figures |
+| measure/ | the measurement library used by post.py (envelope, settling, IIP3, loop gain, S-parameters, noise figure) |
+| tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
+| signoff/ | lna.toml (benches, cell, fault), the locked lna.limits.toml, and pending |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design.rst, design_review.rst, design_notes.rst |
+
+Open rows and parts not built yet are listed in signoff/pending, which CI prints.
