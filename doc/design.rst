@@ -242,8 +242,10 @@ target.
 Headroom
 --------
 
-At ss_cold (1.08 V, -20 C) the enabled operating point has M1's drain d1 at 0.38 V, the
-follower's source f at 0.37 V, M3's drain at 0.41 V and M5's source at 0.38 V. The bias
+At ss_cold (1.08 V, -20 C) the enabled operating point has M1's drain d1 at 0.37 V, the
+follower's source f at 0.37 V, M3's drain at 0.41 V and M5's source at 0.41 V. These are
+at least 0.15 V above the V_DSsat of the devices below them (0.16 to 0.2 V from the
+sizing tables), with the footers' drop of under 50 mV taken off. The bias
 block's tightest device is its cascode replica of M1C, with 74 mV of V_DS above V_DSsat.
 
 Budgets as built

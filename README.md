@@ -34,7 +34,25 @@ signoff/lna.limits.toml, with the inductor models and the test fixture of benche
 Each was made by `signoff sim signoff/lna.toml BENCH --corner CORNER` (mismatch rows with 20
 fixed-seed samples at tt). No layout exists yet, so no figure is from an extracted netlist.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst | At | Bench | State |
+|---|---|---|---|---|---|---|
+| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 12.58 dB | ss_hot | sp | met |
+| nf | noise figure, greatest over the band | <= 5.0 dB | 4.70 dB | ff_hot | noise | met |
+| s11 | S11, greatest over the band | <= -8 dB | -9.99 dB | ff_cold | sp | met |
+| supply_gain | board-side supply to output, 1 MHz to 1 GHz | <= -15 dB | -38.0 dB | ss_hot | psr | met |
+| wake | en to within 1 dB of the settled tone | <= 200 ns | 123.3 ns | ss_cold | wake | met |
+| pd_current | power-down current at 85 C | <= 2 uA | 0.66 uA | ff, 1.32 V | pd | met |
+| power | power at tt, enabled, no signal | <= 18 mW | 15.98 mW | tt | power | met |
+| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 17.62 dB | tt | wake | met |
+| function | the same at every corner | >= 10 dB | 15.90 dB | ss_hot | wake | met |
+| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.254 | ff_cold | sp | met |
+| loop_margin | phase margin of the input loop, input open | >= 45 deg | 66.7 deg | ff_cold | loop | met |
+| startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
+| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma, 20 samples | >= 10 dB | 15.86 dB | tt | sp | met |
+| mismatch_power | power, mean plus 3 sigma, 20 samples | <= 18 mW | 17.69 mW | tt | power | met |
+| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | not built |  | model | pending |
+| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -16.6 dBm | tt | iip3 | unmet, gates nothing |
+| nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.92 dB | tt | noise | met |
 
 ## Use
 
