@@ -20,7 +20,7 @@ typical: tables
 	done
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
 
 bias-bench: setup
 	$(PYTHON) benches/blocks/bias_tb.py --workdir build/bias_tb

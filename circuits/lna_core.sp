@@ -7,8 +7,8 @@
 
 .subckt lna_core rf_in rf_out en vdd vss x fb vb1 a pk1 pk2 b
 
-* rf input coupling, 2.7 pf
-xcin rf_in x cap_cmim w=42u l=42u
+* rf input coupling
+xcin rf_in x cap_cmim w=42u l=42u ; 2.65 pf, 8 ohm at 7.25 ghz
 
 xinput x fb a vdd vss enh vbs input_stage
 xgain a pk1 pk2 b vdd vss enh vb3 gain_stage
