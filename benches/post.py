@@ -26,7 +26,7 @@ WAKE_HOLD_S = 60e-9
 TONE_DBM = -25.0
 TONE_WINDOW_S = (30e-9, 50e-9)
 
-IDD_DESIGN_A = 12.6e-3
+IDD_DESIGN_A = 13.3e-3
 IREF_DESIGN_A = 50e-6
 REF_RESISTOR_OHM = 3000.0
 
@@ -126,8 +126,9 @@ def post_wake(run):
         ns = settle_to_percent(t, data[node], op[node], WAKE_EVENT_S) * 1e9
         print(f"{node} within 1% of its operating point {ns:.1f} ns after enable")
     print_figure("settle_ns", settle_s * 1e9)
-    late = t_env >= t[-1] - 30e-9
-    print_figure("gain_db", settle.transducer_gain_db(float(np.mean(amp[late])), WAKE_EMF_V))
+    late = float(np.mean(amp[t_env >= t[-1] - 30e-9]))
+    print_figure("gain_db", settle.transducer_gain_db(late, WAKE_EMF_V))
+    print_figure("tail_error_db", abs(sparam.db20(late / settled)))
 
 
 def post_pd(run):

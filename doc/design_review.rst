@@ -73,4 +73,7 @@ it. A second reading of the plan added case R1, which concerns the wake measurem
      - The settled amplitude comes from the .ac gain at the enabled operating point, in
        the same deck and fixture. settle_time returns the last entry into the 1 dB band
        around it, and refuses a record that is outside the band anywhere in its last 60 ns.
-     - wake bench (row wake), and the 308 ns case in tests/test_measure_settle.py.
+       The project's own row wake_tail holds the last 30 ns of the record within 0.5 dB
+       of that amplitude.
+     - wake bench (rows wake and wake_tail), and the 308 ns case in
+       tests/test_measure_settle.py and tests/test_post.py.

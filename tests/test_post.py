@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -67,3 +68,44 @@ def test_settle_to_percent_uses_given_final_not_last_sample():
     v = np.full_like(t, 0.59)
     with pytest.raises(InputError):
         post.settle_to_percent(t, v, 0.6, 20e-9, percent=1.0 / 1.2)
+
+
+def write_wake_run(folder, error_db):
+    """A wake record: enable at 20 ns, tone on from 25 ns with a bias error of error_db(t)."""
+    gain = 6.0
+    emf = post.WAKE_EMF_V
+    settled = gain * emf
+    t = np.arange(0.0, 400e-9, 1.0 / (7.25e9 * 100))
+    amp = np.where(t < 25e-9, 0.0, settled * 10 ** (-error_db(t) / 20))
+    out = amp * np.sin(2 * np.pi * 7.25e9 * t)
+    bias = np.where(t < 20e-9, 0.0, 0.6)
+    with open(folder / "wake.dat", "w") as file:
+        file.write(" time out vb1 vb3 vbs enh\n")
+        for row in zip(t, out, bias, bias, bias, bias):
+            file.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (folder / "ac.dat").write_text(
+        " frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % gain
+    )
+    (folder / "op.txt").write_text("idd = 1.3e-02\nvb1 = 0.6\nvb3 = 0.6\nvbs = 0.6\n")
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_wake_clean_step(tmp_path, capsys):
+    write_wake_run(tmp_path, lambda t: np.zeros_like(t))
+    post.post_wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx(5.0, abs=0.5)
+    assert found["gain_db"] == pytest.approx(20 * np.log10(12.0), abs=0.05)
+    assert found["tail_error_db"] < 0.05
+
+
+def test_wake_drifting_tail_is_timed_against_the_reference(tmp_path, capsys):
+    # 2 dB low at 100 ns, recovering with 300 ns: within 1 dB at 308 ns, 0.79 dB low at the end
+    write_wake_run(tmp_path, lambda t: np.where(t < 100e-9, 2.0, 2.0 * np.exp(-(t - 100e-9) / 300e-9)))
+    post.post_wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx(308.0 - 20.0, abs=3.0)
+    assert found["tail_error_db"] == pytest.approx(0.79, abs=0.03)

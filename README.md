@@ -45,6 +45,7 @@ fixed-seed samples at tt). No layout exists yet, so no figure is from an extract
 | power | power at tt, enabled, no signal | <= 18 mW | 15.98 mW | tt | power | met |
 | function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 17.62 dB | tt | wake | met |
 | function | the same at every corner | >= 10 dB | 15.90 dB | ss_hot | wake | met |
+| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.15 dB | ss_cold | wake | met |
 | stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.254 | ff_cold | sp | met |
 | loop_margin | phase margin of the input loop, input open | >= 45 deg | 66.7 deg | ff_cold | loop | met |
 | startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
