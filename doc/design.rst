@@ -117,9 +117,10 @@ R_S/R_F', and the follower's noise adds in the same way through 1/gm2:
 
 The terms of R_L1, M1C and the stages behind are divided by the stage gain. With the sizes
 below (gm1 about 65 mS, gamma 0.84 from the sizing tables, R_F' about 300 ohm), F_M1 is
-about 0.35, F_RF 0.11 and F_M2 0.05 by hand. The simulated noise figure at tt is 3.9 dB, so
-the rest of the amplifier adds about 0.9 to F. The largest contributors in .noise at tt, in
-order, are M1, M1C, R_F, R_L1, the loss of L_in and M3.
+about 0.35, F_RF 0.11 and F_M2 0.04 by hand. The simulated noise figure at tt is 3.92 dB
+(F = 2.47), so the rest of the amplifier adds about 1.0 to F. In a .noise run at tt with the
+first cut of the bias block and M1 at 320 um, the largest contributors were, in order, M1,
+M1C, R_F, R_L1, the loss of L_in and M3.
 
 Sizing
 ------
