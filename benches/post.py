@@ -68,10 +68,12 @@ def time_mean(t, y, t_start, t_stop):
 
 
 def alive(run, minimum_a=0.5 * IDD_DESIGN_A):
-    idd = read_printed(run / "op.txt")["idd"]
+    """The enabled operating point's printed values, refused when its supply current is dead."""
+    op = read_printed(run / "op.txt")
+    idd = op["idd"]
     if idd < minimum_a:
         raise DeadBiasError(f"enabled supply current {idd * 1e3:.3f} mA is below {minimum_a * 1e3:.2f} mA")
-    return idd
+    return op
 
 
 def post_sp(run):
@@ -114,8 +116,7 @@ def settle_to_percent(t, v, v_final, t_event, percent=1.0):
 
 
 def post_wake(run):
-    op = read_printed(run / "op.txt")
-    alive(run)
+    op = alive(run)
     gain_ac = abs(read_wrdata(run / "ac.dat")["gain_ac"][0])
     data = read_wrdata(run / "wake.dat")
     t = data["time"]

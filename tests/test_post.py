@@ -31,7 +31,7 @@ def test_alive_refuses_dead_bias(tmp_path):
     with pytest.raises(DeadBiasError):
         post.alive(tmp_path)
     (tmp_path / "op.txt").write_text((CASES / "op_alive.txt").read_text())
-    assert post.alive(tmp_path) == pytest.approx(12.5e-3)
+    assert post.alive(tmp_path)["idd"] == pytest.approx(12.5e-3)
 
 
 def test_time_mean_of_known_ramp():
