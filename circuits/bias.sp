@@ -1,5 +1,5 @@
 * bias block of the lna
-.subckt bias vdd vss en enh vb1 vb3 vbs
+.subckt bias vdd vss en enh vb1 vb3 vbs gate1 replica1
 
 * enable buffer
 xi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; drives enb and the switch gates
@@ -32,14 +32,13 @@ xsi pgate kick kickfoot vss sg13_lv_nmos w=1u l=1u ng=1 ; weak kick, limits the 
 xsf1 kickfoot enh kickstack vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked footer
 xsf2 kickstack enh vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked footer
 
-* vb1 sense branch, m1 replica at m1's drain voltage
+* vb1 sense branch, m1 replica (xm1r, drawn beside m1 in input_stage) at m1's drain voltage
 * xm1c holds replica1 at vdd less the cascode gate-source voltage, as m1c does for m1.
 * xmx reads the cascode drain and steers current away from gate1 until xm1r carries
 * exactly its mirror current, so the replica sees m1's drain voltage and not gate1.
 xms3 sense enb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; switch
 xmp3 cascode pgate sense vdd sg13_lv_pmos w=125u l=1u ng=25 ; 25 units, 0.3125 ma
 xm1c cascode enh replica1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; m1c replica, 15.6 ua/um
-xm1r replica1 gate1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; m1/16, 15.6 ua/um, gm/id 11.4
 xcx vdd cascode cap_cmim w=28u l=28u ; dominant pole of the sense loop
 xpux cascode enh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds xmx off in power-down
 

@@ -1,8 +1,11 @@
 * cascoded common-source stage with active shunt-shunt feedback through follower m2
-.subckt input_stage x fb a vdd vss enh vbs
+.subckt input_stage x fb a vdd vss enh vbs gate1 replica1
 
 * input pair
 xm1 d1 x vss vss sg13_lv_nmos w=380u l=0.13u ng=76 ; 5.7 ma, 15 ua/um, gm/id 11.5, ft 20 ghz, gamma 0.84
+* replica of m1 for the bias block, beside it at the same finger width
+xm1r replica1 gate1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; m1/19, 15.6 ua/um, gm/id 11.4
+
 xm1c a cg d1 vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 28.5 ua/um, gm/id 9.4, small drain cap on d1
 xrl1 a vdd vss rppd w=6u l=3.3u ; 148 ohm, a1 near 6 with l_d1
 
