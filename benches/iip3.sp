@@ -1,4 +1,4 @@
-two-tone intercept at 7.2 and 7.3 ghz
+two-tone intercept at 7.2 and 7.3 ghz, tones of -45 and -40 dbm
 .include ../circuits/lna.sp
 .include fixture.sp
 xdut rf_in rf_out en vdd vss lna
@@ -6,9 +6,10 @@ xdut rf_in rf_out en vdd vss lna
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
 
-* two tones of -25 dbm available, 35.57 mv of emf each
-vtone1 source tone2 dc 0 sin(0 35.57m 7.2e9)
-vtone2 tone2 0 dc 0 sin(0 35.57m 7.3e9)
+* emf amplitude of each tone, 3.5566 mv for -45 dbm available, 6.3246 mv for -40 dbm
+.param emf=3.5566m
+vtone1 source tone2 dc 0 sin(0 {emf} 7.2e9)
+vtone2 tone2 0 dc 0 sin(0 {emf} 7.3e9)
 rsource source rf_in 50
 rmixer rf_out vss 50
 
@@ -20,9 +21,19 @@ option method=gear reltol=1e-4
 op
 let idd = -i(vsupply)
 print idd > op.txt
-save v(rf_out) v(vss)
+
+save v(rf_out) v(xdut.xmacro.b) v(vss)
 tran 2p 50n 0 2p
 let out = v(rf_out) - v(vss)
-wrdata iip3.dat out
+let node_b = v(xdut.xmacro.b) - v(vss)
+wrdata low.dat out node_b
+
+alterparam emf=6.3246m
+reset
+save v(rf_out) v(xdut.xmacro.b) v(vss)
+tran 2p 50n 0 2p
+let out = v(rf_out) - v(vss)
+let node_b = v(xdut.xmacro.b) - v(vss)
+wrdata high.dat out node_b
 .endc
 .end

@@ -22,11 +22,16 @@ WAKE_EMF_V = 6.3246e-3
 WAKE_EVENT_S = 20e-9
 WAKE_HOLD_S = 60e-9
 
-# two tones of -25 dbm each
-TONE_DBM = -25.0
+# last enable edge of each rewake record
+REWAKE_SHORT_EVENT_S = 50e-9
+REWAKE_EDGE_EVENT_S = 80e-9
+
+# two tones each, 5 dB apart and low enough for a 3:1 slope
+TONE_LEVELS_DBM = {"low.dat": -45.0, "high.dat": -40.0}
 TONE_WINDOW_S = (30e-9, 50e-9)
 
 IDD_DESIGN_A = 13.3e-3
+M1_REPLICA_RATIO = 19.0
 IREF_DESIGN_A = 50e-6
 REF_RESISTOR_OHM = 3000.0
 
@@ -115,14 +120,24 @@ def settle_to_percent(t, v, v_final, t_event, percent=1.0):
     return 0.0 if late.size == 0 else float(t[late[-1] + 1] - t_event)
 
 
+def tone_settle(run, name, event_s, settled):
+    """Envelope of the 7.25 GHz tone in one wake record and its settling time after event_s."""
+    data = read_wrdata(run / name)
+    t = data["time"]
+    t_env, amp = settle.tone_envelope(t, data["out"], CENTER_HZ, event_s, t[-1])
+    settle_s = settle.settle_time(t_env, amp, settled, event_s, tol_db=1.0, hold=WAKE_HOLD_S)
+    return data, t_env, amp, settle_s
+
+
+def settled_amplitude(run):
+    return abs(read_wrdata(run / "ac.dat")["gain_ac"][0]) * WAKE_EMF_V
+
+
 def post_wake(run):
     op = alive(run)
-    gain_ac = abs(read_wrdata(run / "ac.dat")["gain_ac"][0])
-    data = read_wrdata(run / "wake.dat")
+    settled = settled_amplitude(run)
+    data, t_env, amp, settle_s = tone_settle(run, "wake.dat", WAKE_EVENT_S, settled)
     t = data["time"]
-    t_env, amp = settle.tone_envelope(t, data["out"], CENTER_HZ, WAKE_EVENT_S, t[-1])
-    settled = gain_ac * WAKE_EMF_V
-    settle_s = settle.settle_time(t_env, amp, settled, WAKE_EVENT_S, tol_db=1.0, hold=WAKE_HOLD_S)
     for node in ("vb1", "vb3", "vbs"):
         ns = settle_to_percent(t, data[node], op[node], WAKE_EVENT_S) * 1e9
         print(f"{node} within 1% of its operating point {ns:.1f} ns after enable")
@@ -130,6 +145,14 @@ def post_wake(run):
     late = float(np.mean(amp[t_env >= t[-1] - 30e-9]))
     print_figure("gain_db", settle.transducer_gain_db(late, WAKE_EMF_V))
     print_figure("tail_error_db", abs(sparam.db20(late / settled)))
+
+
+def post_rewake(run):
+    alive(run)
+    settled = settled_amplitude(run)
+    for figure, name, event_s in (("short_settle_ns", "short.dat", REWAKE_SHORT_EVENT_S),
+                                  ("edge_settle_ns", "edge.dat", REWAKE_EDGE_EVENT_S)):
+        print_figure(figure, tone_settle(run, name, event_s, settled)[3] * 1e9)
 
 
 def post_pd(run):
@@ -157,6 +180,17 @@ def post_startup(run):
     print_figure("bias_ratio", bias.bias_ratio(op["vref"], ramp, edge, 0.5 * IREF_DESIGN_A * REF_RESISTOR_OHM))
 
 
+def post_bias(run):
+    currents = read_printed(run / "currents.txt")
+    headroom = read_printed(run / "headroom.txt")
+    for name, value in sorted(headroom.items(), key=lambda item: item[1]):
+        print(f"{name} v_ds - v_dsat {value * 1e3:.0f} mV")
+    print_figure("headroom_min_mv", bias.least(headroom)[1] * 1e3)
+    print_figure("iref_ua", currents["iref"] * 1e6)
+    ratio = currents["im1"] / currents["im1r"]
+    print_figure("m1_replica_error_pct", (ratio / M1_REPLICA_RATIO - 1.0) * 100.0)
+
+
 def post_loop(run):
     alive(run)
     one = read_wrdata(run / "loop1.dat")
@@ -168,8 +202,12 @@ def post_loop(run):
 
 def post_iip3(run):
     alive(run)
-    data = read_wrdata(run / "iip3.dat")
-    print_figure("iip3_dbm", intercept.iip3_dbm(data["time"], data["out"], 7.2e9, 7.3e9, *TONE_WINDOW_S, TONE_DBM))
+    for node, figure in (("out", "iip3_dbm"), ("node_b", "iip3_node_b_dbm")):
+        levels = []
+        for name, p_in_dbm in TONE_LEVELS_DBM.items():
+            data = read_wrdata(run / name)
+            levels += [p_in_dbm, intercept.tone_amplitudes(data["time"], data[node], 7.2e9, 7.3e9, *TONE_WINDOW_S)]
+        print_figure(figure, intercept.iip3_two_level_dbm(*levels))
 
 
 POSTS = {name[5:]: function for name, function in globals().items() if name.startswith("post_")}

@@ -14,12 +14,12 @@ xi2n enh enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.9 pf fall under 1 ns
 * voltage across xrb. this holds the current within -7% to +10% over the corners,
 * where equal lengths (constant gm) gave about -27% to +43%.
 xms1 core1 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch, same drop per unit as every mirror
-xmp1 ngate pgate core1 vdd sg13_lv_pmos w=20u l=1u ng=4 ; 2.5 ua/um, gm/id 7.6, four mirror units
-xmn1 ngate ngate vss vss sg13_lv_nmos w=10u l=0.18u ng=2 ; 5 ua/um, gm/id 16, high threshold side
+xmp1 ngate pgate core1 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; 2.5 ua/um, gm/id 9.5, four mirror units of 5/0.5
+xmn1 ngate ngate vss vss sg13_lv_nmos w=20u l=0.18u ng=4 ; 2.5 ua/um, gm/id 18, high threshold side, area for 1% of reference
 xms2 core2 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch
-xmp2 pgate pgate core2 vdd sg13_lv_pmos w=20u l=1u ng=4 ; mirror diode, 2.5 ua/um
+xmp2 pgate pgate core2 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; mirror diode, 2.5 ua/um
 xmf2 pgate enh core3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; second off device under xmn2 in power-down
-xmn2 core3 ngate vres vss sg13_lv_nmos w=110u l=2u ng=22 ; same w/l as xmn1, gm/id 19, low threshold side
+xmn2 core3 ngate vres vss sg13_lv_nmos w=220u l=2u ng=44 ; same w/l as xmn1, gm/id 20, low threshold side
 xrb vres vss vss rppd w=2u l=22.95u ; 3.0 kohm, 0.15 v at 50 ua
 xpu pgate enh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds every mirror off in power-down
 xpn ngate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
@@ -37,17 +37,17 @@ xsf2 kickstack enh vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked footer
 * xmx reads the cascode drain and steers current away from gate1 until xm1r carries
 * exactly its mirror current, so the replica sees m1's drain voltage and not gate1.
 xms3 sense enb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; switch
-xmp3 cascode pgate sense vdd sg13_lv_pmos w=125u l=1u ng=25 ; 25 units, 0.3125 ma
-xm1c cascode enh replica1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; m1c replica, 15.6 ua/um
+xmp3 cascode pgate sense vdd sg13_lv_pmos w=125u l=0.5u ng=25 ; 25 units, 0.3125 ma
+xm1c cascode enh replica1 vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m1c replica, 62.5 ua/um as m1c, so replica1 sits at d1
 xcx vdd cascode cap_cmim w=28u l=28u ; dominant pole of the sense loop
 xpux cascode enh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds xmx off in power-down
 
 * vb1 driver
 xms4 drive enb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=12 ; switch
-xmp4 gate1 pgate drive vdd sg13_lv_pmos w=180u l=1u ng=36 ; 36 units, 0.45 ma, charges the vb1 decoupling
+xmp4 gate1 pgate drive vdd sg13_lv_pmos w=180u l=0.5u ng=36 ; 36 units, 0.45 ma, charges the vb1 decoupling
 xmh gate1 gate1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; diode as m1, 15.6 ua/um at tt
 xmxs steersource enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; switch
-xmx steer cascode steersource vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; gm/id 19, keeps the cascode drain high
+xmx steer cascode steersource vdd sg13_lv_pmos w=100u l=0.5u ng=20 ; gm/id 19, splits the headroom of xmp3 and xm1c
 xmy steer steer vss vss sg13_lv_nmos w=4u l=0.25u ng=1 ; 8 ua/um
 xmz gate1 steer vss vss sg13_lv_nmos w=16u l=0.25u ng=4 ; 4x, 80 to 210 ua over the corners
 xpny steer enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
@@ -63,8 +63,9 @@ xbm1 vb1 boostb vb1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; half-size dummy for xbn1
 
 * vb3 replica
 xms5 source3 enb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; switch
-xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=75u l=1u ng=15 ; 15 units, 0.1875 ma
-xm3r gate3 gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; m3/16, 18.75 ua/um, gm/id 10.7
+xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 units, 0.1875 ma
+xm3r_1 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m3/16 in two, 18.75 ua/um, gm/id 10.7
+xm3r_2 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xpng3 gate3 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
 xrf3 gate3 vb3 vss rppd w=0.5u l=8u ; 4.2 kohm, 9 mhz with 4 pf
 xcf3 vb3 vss cap_cmim w=52u l=52u ; 4.1 pf
@@ -77,8 +78,8 @@ xbm3 vb3 boostb vb3 vss sg13_lv_nmos w=5u l=0.13u ng=1 ; dummy
 * vbs replica
 * xrls lowers the replica drain by about 0.12 v toward the sinks' 0.35 v.
 xms6 source6 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch
-xmp6 gatesink pgate source6 vdd sg13_lv_pmos w=20u l=1u ng=4 ; 4 units, 0.05 ma
-xrls gatesink sinkdrain vss rppd w=0.5u l=4.7u ; 2.5 kohm, tracks xrb so the drop is fixed
+xmp6 gatesink pgate source6 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; 4 units, 0.05 ma
+xrls gatesink sinkdrain vss rppd w=0.5u l=3.2u ; 1.7 kohm, tracks xrb, leaves xmsr 100 mv at ff_hot
 xmsr sinkdrain gatesink sinkfoot vss sg13_lv_nmos w=5u l=0.25u ng=1 ; sink/20, 10 ua/um, gm/id 12
 xmsf sinkfoot enh vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; footer replica
 xpngs gatesink enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
@@ -96,6 +97,9 @@ xbms vbs boostb vbs vss sg13_lv_nmos w=5u l=0.13u ng=1 ; dummy
 * the opening switches inside 1% by 100 ns.
 xrd enh delay vss rppd w=0.5u l=160u ; 82 kohm
 xcd delay vss cap_cmim w=26u l=26u ; 1.0 pf
+* the timer must restart after any power-down, however short, because the pull-downs
+* empty the bias nodes within a few ns; xrd alone would hold delay high for about 80 ns.
+xdr delay enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; timer reset, 1 pf in about 3 ns
 xdi1 delayb delay vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverter on the rc
 xdi2 delayb delay delaystack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stacked
 xdi3 delaystack delay vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stacked

@@ -3,7 +3,10 @@
 xcc a g3 cap_cmim w=26u l=26u ; 1.0 pf
 xrb3 vb3 g3 vss rppd w=0.5u l=20u ; 10 kohm
 
-xm3 pk1 g3 vss vss sg13_lv_nmos w=160u l=0.13u ng=32 ; 3 ma, 18.8 ua/um, gm/id 10.7
+xm3_1 pk1 g3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 3 ma in all, 18.8 ua/um, gm/id 10.7, four length draws
+xm3_2 pk1 g3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm3_3 pk1 g3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm3_4 pk1 g3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm4 b cg pk2 vss sg13_lv_nmos w=160u l=0.13u ng=32 ; cascode, same density
 xrl2 b vdd vss rppd w=6u l=3.1u ; 140 ohm
 

@@ -2,11 +2,16 @@
 .subckt input_stage x fb a vdd vss enh vbs gate1 replica1
 
 * input pair
-xm1 d1 x vss vss sg13_lv_nmos w=380u l=0.13u ng=76 ; 5.7 ma, 15 ua/um, gm/id 11.5, ft 20 ghz, gamma 0.84
+* four instances of 19 fingers, so the kit's length draw averages as over a drawn array
+xm1_1 d1 x vss vss sg13_lv_nmos w=95u l=0.13u ng=19 ; 5.7 ma in all, 15 ua/um, gm/id 11.5, ft 20 ghz, gamma 0.84
+xm1_2 d1 x vss vss sg13_lv_nmos w=95u l=0.13u ng=19
+xm1_3 d1 x vss vss sg13_lv_nmos w=95u l=0.13u ng=19
+xm1_4 d1 x vss vss sg13_lv_nmos w=95u l=0.13u ng=19
 * replica of m1 for the bias block, beside it at the same finger width
-xm1r replica1 gate1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; m1/19, 15.6 ua/um, gm/id 11.4
+xm1r_1 replica1 gate1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; m1/19 in two, 15.6 ua/um, gm/id 11.4
+xm1r_2 replica1 gate1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-xm1c a cg d1 vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 28.5 ua/um, gm/id 9.4, small drain cap on d1
+xm1c a cg d1 vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 57 ua/um, gm/id 7, small drain cap on d1
 xrl1 a vdd vss rppd w=6u l=3.3u ; 148 ohm, a1 near 6 with l_d1
 
 * cascode gate held quiet at rf

@@ -9,9 +9,13 @@ xmacro rf_in rf_out en vdd vss x x lna_open
 * feedback joined to the gate outside, so loop-gain runs can break it
 .subckt lna_open rf_in rf_out en vdd vss x fb
 xcore rf_in rf_out en vdd vss x fb vb1 a pk1 pk2 b lna_core
+xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
+.ends lna_open
+
+.subckt inductors x vb1 a pk1 pk2 b rf_out vdd vss
 xl_in x vb1 inductor l=1.0n
 xl_d1 a vdd inductor l=1.2n
 xl_pk pk1 pk2 inductor l=0.5n
 xl_d2 b vdd inductor l=1.8n
 xl_out rf_out vss inductor l=1.2n
-.ends lna_open
+.ends inductors

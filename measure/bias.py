@@ -42,3 +42,12 @@ def power_mw(vdd, i_supply, i_ref, i_ref_design):
             "(ngspice reports a sourcing supply as negative)"
         )
     return vdd * i_supply * 1e3
+
+
+def least(values):
+    """The (name, value) pair with the smallest value, for the worst headroom of a table."""
+    if not isinstance(values, dict) or not values:
+        raise InputError("no values to compare")
+    checked = {name: real_scalar(name, value) for name, value in values.items()}
+    name = min(checked, key=checked.get)
+    return name, checked[name]

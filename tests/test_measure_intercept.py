@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import InputError, UndecidedError
-from measure.intercept import iip3_dbm
+from measure.intercept import iip3_dbm, iip3_two_level_dbm, tone_amplitudes
 
 F1 = 7.2e9
 F2 = 7.3e9
@@ -105,3 +105,80 @@ def test_garbled_input_raises(garble):
         p_in = float("nan")
     with pytest.raises(InputError):
         iip3_dbm(t, v, f1, f2, 0.0, WINDOW, p_in)
+
+
+def cubic_tones(a1, a3, amplitude):
+    """Two-tone amplitudes of y = a1 x - a3 x^3, exact for equal tones of amplitude A."""
+    fundamental = a1 * amplitude - 2.25 * a3 * amplitude**3
+    intermod = 0.75 * a3 * amplitude**3
+    return {"f1": fundamental, "f2": fundamental, "2f1-f2": intermod, "2f2-f1": intermod}
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_two_level_small_signal_cubic(order):
+    # sqrt(4 a1 / (3 a3)) = 1 V, +10 dBm into 50 ohm
+    a1, a3 = 10.0, 40.0 / 3.0
+    levels = [(amplitude, cubic_tones(a1, a3, amplitude)) for amplitude in (1e-3, 1e-3 * 10 ** (5 / 20))]
+    if order == "high first":
+        levels.reverse()
+    (amp_a, tones_a), (amp_b, tones_b) = levels
+    result = iip3_two_level_dbm(dbm_50_ohm(amp_a), tones_a, dbm_50_ohm(amp_b), tones_b)
+    assert result == pytest.approx(10.0, abs=0.02)
+
+
+def test_two_level_from_records():
+    a1, a3 = 10.0, 40.0 / 3.0
+    found = []
+    # 60 dB or less of IM3 rejection, well above the interpolation floor of the jittered record
+    for amplitude in (1.0 / 30.0, 10 ** (5 / 20) / 30.0):
+        t, v = cubic_record(a1, a3, amplitude)
+        found.append((dbm_50_ohm(amplitude), tone_amplitudes(t, v, F1, F2, 5e-9, 5e-9 + WINDOW)))
+    (p_a, tones_a), (p_b, tones_b) = found
+    assert iip3_two_level_dbm(p_a, tones_a, p_b, tones_b) == pytest.approx(10.0, abs=0.15)
+
+
+def test_two_level_lower_side_wins():
+    low = {"f1": 1.0, "f2": 1.0, "2f1-f2": 1e-3, "2f2-f1": 1e-2}
+    high = {key: value * (10 ** (5 / 20) if key in ("f1", "f2") else 10 ** (15 / 20)) for key, value in low.items()}
+    # 2f2-f1 lies 40 dB under its fundamental and 2f1-f2 60 dB, so the intercepts are -25 and -15 dBm
+    assert iip3_two_level_dbm(-45.0, low, -40.0, high) == pytest.approx(-25.0, abs=1e-6)
+    assert iip3_two_level_dbm(-40.0, high, -45.0, low) == pytest.approx(-25.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_two_level_refuses_compression(order):
+    # tones near the intercept: the fundamental compresses and IM3 rises slower than 3:1
+    a1, a3 = 10.0, 40.0 / 3.0
+    levels = [(dbm_50_ohm(amplitude), cubic_tones(a1, a3, amplitude)) for amplitude in (0.25, 0.25 * 10 ** (5 / 20))]
+    if order == "high first":
+        levels.reverse()
+    (p_a, tones_a), (p_b, tones_b) = levels
+    with pytest.raises(UndecidedError):
+        iip3_two_level_dbm(p_a, tones_a, p_b, tones_b)
+
+
+def test_two_level_refuses_a_flat_im3():
+    # an IM3 tone that does not move with the input is a floor, not a product
+    low = {"f1": 1.0, "f2": 1.0, "2f1-f2": 1e-3, "2f2-f1": 1e-3}
+    high = {"f1": 10 ** (5 / 20), "f2": 10 ** (5 / 20), "2f1-f2": 1e-3, "2f2-f1": 1e-3}
+    with pytest.raises(UndecidedError):
+        iip3_two_level_dbm(-45.0, low, -40.0, high)
+
+
+@pytest.mark.parametrize("garble", ["missing tone", "zero", "nan level", "same level", "not a dict"])
+def test_two_level_garbled_input_raises(garble):
+    low = cubic_tones(10.0, 40.0 / 3.0, 1e-3)
+    high = cubic_tones(10.0, 40.0 / 3.0, 1e-3 * 10 ** (5 / 20))
+    p_low, p_high = dbm_50_ohm(1e-3), dbm_50_ohm(1e-3 * 10 ** (5 / 20))
+    if garble == "missing tone":
+        del high["2f2-f1"]
+    elif garble == "zero":
+        low["f1"] = 0.0
+    elif garble == "nan level":
+        p_low = float("nan")
+    elif garble == "same level":
+        p_high = p_low
+    else:
+        high = None
+    with pytest.raises(InputError):
+        iip3_two_level_dbm(p_low, low, p_high, high)
