@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = sp noise psr wake pd power loop startup iip3
+BENCHES = sp noise psr wake rewake pd power loop startup bias iip3
+CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
+CROSSING_BENCHES = bias sp noise psr loop pd startup
 
-.PHONY: all setup tables typical test signoff bias-bench clean
+.PHONY: all setup tables layout typical test signoff crossings clean
 
 all: typical
 
@@ -22,11 +24,17 @@ typical: tables
 test: setup
 	$(PYTHON) -m pytest -q
 
-bias-bench: setup
-	$(PYTHON) benches/blocks/bias_tb.py --workdir build/bias_tb
-
 signoff: tables
 	$(SIGNOFF) run $(CONFIG)
+
+# outside ci: the shortest benches at the crossings of the ranges
+crossings: tables
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		echo "== $$corner"; \
+		$(SIGNOFF) sim signoff/crossings/lna.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
+	done
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,9 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import DeadBiasError, InputError  # noqa: E402
+from measure import DeadBiasError  # noqa: E402
 from measure import bias, intercept, loop, noise, settle, sparam  # noqa: E402
-from measure.ngspice import check_log, read_wrdata  # noqa: E402
+from measure.ngspice import check_log, read_printed, read_wrdata  # noqa: E402
+from measure.settle import settle_to_percent, time_mean  # noqa: E402
 from measure.report import print_figure  # noqa: E402
 
 BAND = (6.0e9, 8.5e9)
@@ -34,42 +34,6 @@ IDD_DESIGN_A = 13.3e-3
 M1_REPLICA_RATIO = 19.0
 IREF_DESIGN_A = 50e-6
 REF_RESISTOR_OHM = 3000.0
-
-
-def read_printed(path):
-    """Values written by ngspice's `print NAME > FILE`, one 'name = value' a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*([A-Za-z_][\w.()\[\]#,]*)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise InputError(f"{path}:{number}: not a 'name = value' line: {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number: {line!r}") from None
-        if not np.isfinite(value):
-            raise InputError(f"{path}:{number}: not finite: {line!r}")
-        values[match.group(1)] = value
-    if not values:
-        raise InputError(f"{path}: no values")
-    return values
-
-
-def time_mean(t, y, t_start, t_stop):
-    """Time-weighted mean of y over [t_start, t_stop] of a non-uniform record."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.size < 2 or t.shape != y.shape:
-        raise InputError("record too short or of unequal lengths")
-    if not (t[0] <= t_start < t_stop <= t[-1]):
-        raise InputError(f"window {t_start:g}..{t_stop:g} s outside the record {t[0]:g}..{t[-1]:g} s")
-    grid = np.linspace(t_start, t_stop, 4001)
-    return float(np.mean(np.interp(grid, t, y)))
 
 
 def alive(run, minimum_a=0.5 * IDD_DESIGN_A):
@@ -104,20 +68,7 @@ def post_psr(run):
     data = read_wrdata(run / "psr.dat")
     f = data["frequency"].real
     print_figure("supply_gain_max_db", sparam.band_max_db(f, data["ripple_out"], 1e6, 1e9))
-
-
-def settle_to_percent(t, v, v_final, t_event, percent=1.0):
-    """Time after t_event of the last sample outside +/-percent of v_final."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 2 or t.shape != v.shape or v_final == 0:
-        raise InputError("bad record or zero final value")
-    outside = np.abs(v - v_final) > abs(v_final) * percent / 100.0
-    after = t >= t_event
-    if outside[-1]:
-        raise InputError("still outside the band at the end of the record")
-    late = np.nonzero(outside & after)[0]
-    return 0.0 if late.size == 0 else float(t[late[-1] + 1] - t_event)
+    print_figure("die_vdd_peak_db", sparam.band_max_db(f, data["die_rail"], 1e6, 1e9))
 
 
 def tone_settle(run, name, event_s, settled):

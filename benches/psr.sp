@@ -16,7 +16,9 @@ op
 let idd = -i(vsupply)
 print idd > op.txt
 ac dec 50 1e6 1e9
+* the mixer's port is referred to die vss, the die rail to the board ripple
 let ripple_out = v(rf_out) - v(vss)
-wrdata psr.dat ripple_out
+let die_rail = v(vdd) - v(vss)
+wrdata psr.dat ripple_out die_rail
 .endc
 .end

@@ -5,7 +5,7 @@
 xrf1 vdd vss cap_cmim w=36u l=36u ; 2.0 pf
 xrf2 vdd vss cap_cmim w=36u l=36u ; 2.0 pf
 
-* bulk, about 3 ohm of damping in all
+* bulk, about 14 ohm of damping in all
 xbulk1 vdd vss decap_unit
 xbulk2 vdd vss decap_unit
 xbulk3 vdd vss decap_unit
@@ -22,8 +22,10 @@ xbulk13 vdd vss decap_unit
 xbulk14 vdd vss decap_unit
 .ends decap
 
-* 7.4 pf with 41 ohm in series
+* 7.4 pf with 200 ohm in series
+* damping of about 4 z0 leaves the die rail 0.25 db over the board ripple at its peak,
+* where 3 ohm (about z0) gave 2.7 db; below sqrt(2) f0 an rc shunt always peaks a little.
 .subckt decap_unit vdd vss
 xc vdd mid cap_cmim w=70u l=70u ; 7.4 pf
-xr mid vss vss rppd w=10u l=1.45u ; 41 ohm, 14 in parallel near the 3.3 ohm of sqrt(l/c)
+xr mid vss vss rppd w=10u l=7.4u ; 200 ohm, 14 in parallel near 4.4 times sqrt(l/c)
 .ends decap_unit

@@ -161,3 +161,27 @@ def check_log(text):
     kind = OperatingPointError if OperatingPointError in kinds else SimulationError
     shown = "; ".join(f"line {number}: {line}" for _, _, number, line in findings[:5])
     raise kind(f"ngspice log: {shown}")
+
+
+def read_printed(path):
+    """Values written by ngspice's `print NAME > FILE`, one 'name = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.()\[\]#,]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise InputError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: {line!r}") from None
+        if not np.isfinite(value):
+            raise InputError(f"{path}:{number}: not finite: {line!r}")
+        values[match.group(1)] = value
+    if not values:
+        raise InputError(f"{path}: no values")
+    return values

@@ -127,3 +127,29 @@ def transducer_gain_db(amp_out, amp_emf):
     amp_out = positive_scalar("amp_out", amp_out)
     amp_emf = positive_scalar("amp_emf", amp_emf)
     return float(20.0 * np.log10(2.0 * amp_out / amp_emf))
+
+
+def time_mean(t, y, t_start, t_stop):
+    """Time-weighted mean of y over [t_start, t_stop] of a non-uniform record."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.shape != y.shape:
+        raise InputError("record too short or of unequal lengths")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise InputError(f"window {t_start:g}..{t_stop:g} s outside the record {t[0]:g}..{t[-1]:g} s")
+    grid = np.linspace(t_start, t_stop, 4001)
+    return float(np.mean(np.interp(grid, t, y)))
+
+
+def settle_to_percent(t, v, v_final, t_event, percent=1.0):
+    """Time after t_event of the last sample outside +/-percent of v_final."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or v_final == 0:
+        raise InputError("bad record or zero final value")
+    outside = np.abs(v - v_final) > abs(v_final) * percent / 100.0
+    after = t >= t_event
+    if outside[-1]:
+        raise InputError("still outside the band at the end of the record")
+    late = np.nonzero(outside & after)[0]
+    return 0.0 if late.size == 0 else float(t[late[-1] + 1] - t_event)

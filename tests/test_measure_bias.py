@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import DeadBiasError, InputError
-from measure.bias import bias_ratio, power_mw
+from measure.bias import bias_ratio, least, power_mw
 
 I_OP = 100e-6
 I_MIN = 10e-6
@@ -64,3 +64,15 @@ def test_power_with_dead_reference():
 def test_power_refuses_garbled_input(arguments):
     with pytest.raises(InputError):
         power_mw(*arguments)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_least_in_both_orders(order):
+    values = {"a": 0.31, "b": -0.02}
+    assert least({name: values[name] for name in order}) == ("b", -0.02)
+
+
+@pytest.mark.parametrize("values", [{}, None, {"a": float("nan")}, {"a": "0.1"}])
+def test_least_refuses_bad_values(values):
+    with pytest.raises(InputError):
+        least(values)

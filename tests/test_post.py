@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from measure import DeadBiasError, InputError
+from measure.ngspice import read_printed
+from measure.settle import settle_to_percent, time_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "post"
@@ -16,14 +18,14 @@ spec.loader.exec_module(post)
 
 
 def test_read_printed_values():
-    values = post.read_printed(CASES / "op_alive.txt")
+    values = read_printed(CASES / "op_alive.txt")
     assert values == {"idd": pytest.approx(12.5e-3), "vb1": pytest.approx(0.56)}
 
 
 @pytest.mark.parametrize("name", ["op_garbled.txt", "missing.txt"])
 def test_read_printed_refuses(name):
     with pytest.raises(InputError):
-        post.read_printed(CASES / name)
+        read_printed(CASES / name)
 
 
 def test_alive_refuses_dead_bias(tmp_path):
@@ -38,7 +40,7 @@ def test_time_mean_of_known_ramp():
     t = np.array([0.0, 1e-9, 3e-9, 10e-9])
     y = 2.0 * t / 1e-9
     # mean of 2t over 2..6 ns is 8
-    assert post.time_mean(t, y, 2e-9, 6e-9) == pytest.approx(8.0, rel=1e-6)
+    assert time_mean(t, y, 2e-9, 6e-9) == pytest.approx(8.0, rel=1e-6)
 
 
 def test_time_mean_weights_time_not_samples():
@@ -46,28 +48,36 @@ def test_time_mean_weights_time_not_samples():
     y = np.zeros_like(t)
     y[-1] = 9.0
     # linear from 0 at 1 ns to 9 at 10 ns: mean over 1..10 ns is 4.5
-    assert post.time_mean(t, y, 1e-9, 10e-9) == pytest.approx(4.5, rel=1e-3)
+    assert time_mean(t, y, 1e-9, 10e-9) == pytest.approx(4.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("window", [(-1e-9, 5e-9), (2e-9, 11e-9), (5e-9, 5e-9)])
 def test_time_mean_refuses_window_outside(window):
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(InputError):
-        post.time_mean(t, t, *window)
+        time_mean(t, t, *window)
 
 
 def test_settle_to_percent_known_exponential():
     t = np.linspace(0, 400e-9, 40001)
     v = 0.6 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / 10e-9))
     # 1% of final after 10 ns * ln(100) = 46.05 ns
-    assert post.settle_to_percent(t, v, 0.6, 20e-9) * 1e9 == pytest.approx(46.05, abs=0.05)
+    assert settle_to_percent(t, v, 0.6, 20e-9) * 1e9 == pytest.approx(46.05, abs=0.05)
 
 
 def test_settle_to_percent_uses_given_final_not_last_sample():
     t = np.linspace(0, 400e-9, 4001)
     v = np.full_like(t, 0.59)
     with pytest.raises(InputError):
-        post.settle_to_percent(t, v, 0.6, 20e-9, percent=1.0 / 1.2)
+        settle_to_percent(t, v, 0.6, 20e-9, percent=1.0 / 1.2)
+
+
+def write_tone(path, t, amp):
+    out = amp * np.sin(2 * np.pi * 7.25e9 * t)
+    with open(path, "w") as file:
+        file.write(" time out\n")
+        for row in zip(t, out):
+            file.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def write_wake_run(folder, error_db):
@@ -109,3 +119,67 @@ def test_wake_drifting_tail_is_timed_against_the_reference(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["settle_ns"] == pytest.approx(308.0 - 20.0, abs=3.0)
     assert found["tail_error_db"] == pytest.approx(0.79, abs=0.03)
+
+
+def write_rewake_run(folder, short_on_s, edge_on_s):
+    """Both rewake records, each with the tone back at full amplitude from the given time."""
+    gain = 6.0
+    settled = gain * post.WAKE_EMF_V
+    for name, end, on in (("short.dat", 350e-9, short_on_s), ("edge.dat", 380e-9, edge_on_s)):
+        t = np.arange(0.0, end, 1.0 / (7.25e9 * 100))
+        write_tone(folder / name, t, np.where(t < on, 0.0, settled))
+    (folder / "ac.dat").write_text(" frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % gain)
+    (folder / "op.txt").write_text("idd = 1.3e-02\n")
+
+
+@pytest.mark.parametrize("short_on, edge_on", [(120e-9, 180e-9), (180e-9, 120e-9)])
+def test_rewake_times_each_record_from_its_last_edge(tmp_path, capsys, short_on, edge_on):
+    write_rewake_run(tmp_path, short_on, edge_on)
+    post.post_rewake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    # the envelope is sampled at period centres, so an entry reads up to one period late
+    assert found["short_settle_ns"] == pytest.approx((short_on - post.REWAKE_SHORT_EVENT_S) * 1e9, abs=0.3)
+    assert found["edge_settle_ns"] == pytest.approx((edge_on - post.REWAKE_EDGE_EVENT_S) * 1e9, abs=0.3)
+
+
+def test_rewake_refuses_a_missing_record(tmp_path):
+    write_rewake_run(tmp_path, 120e-9, 180e-9)
+    (tmp_path / "edge.dat").unlink()
+    with pytest.raises(InputError):
+        post.post_rewake(tmp_path)
+
+
+def write_bias_run(folder, im1, headroom):
+    (folder / "currents.txt").write_text(
+        f"iref = 5.0e-05\nim1 = {im1:.6e}\nim1r = 3.0e-04\nim3 = 3.0e-03\nisink = 3.0e-03\nidd = 1.3e-02\n")
+    (folder / "headroom.txt").write_text("".join(f"{name} = {value}\n" for name, value in headroom.items()))
+
+
+@pytest.mark.parametrize("order", [("bias_m1c", "gain_m3"), ("gain_m3", "bias_m1c")])
+def test_bias_figures(tmp_path, capsys, order):
+    values = {"bias_m1c": 0.062, "gain_m3": 0.240}
+    write_bias_run(tmp_path, 19.0 * 1.02 * 3.0e-4, {name: values[name] for name in order})
+    post.post_bias(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["headroom_min_mv"] == pytest.approx(62.0)
+    assert found["iref_ua"] == pytest.approx(50.0)
+    assert found["m1_replica_error_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_bias_replica_error_sign(tmp_path, capsys):
+    write_bias_run(tmp_path, 19.0 * 0.97 * 3.0e-4, {"gain_m3": 0.24})
+    post.post_bias(tmp_path)
+    assert figures(capsys.readouterr().out)["m1_replica_error_pct"] == pytest.approx(-3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "text"])
+def test_bias_refuses_a_bad_headroom_table(tmp_path, garble):
+    write_bias_run(tmp_path, 5.7e-3, {"gain_m3": 0.24})
+    if garble == "missing":
+        (tmp_path / "headroom.txt").unlink()
+    elif garble == "empty":
+        (tmp_path / "headroom.txt").write_text("")
+    else:
+        (tmp_path / "headroom.txt").write_text("gain_m3 = low\n")
+    with pytest.raises(InputError):
+        post.post_bias(tmp_path)

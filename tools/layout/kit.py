@@ -114,13 +114,18 @@ def via_array(cell, via, x0, y0, x1, y1):
     pitch = size + space
     count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     count_y = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    used_x = size + (count_x - 1) * pitch
+    pitch_x = pitch
+    if via != "topvia1" and count_x > 3 and count_y > 3:
+        # arrays beyond 3 x 3 need 0.29 um between columns (V1.b1, Vn.b1)
+        pitch_x = size + 0.29
+        count_x = max(1, int((x1 - x0 - size) / pitch_x + 1e-6) + 1)
+    used_x = size + (count_x - 1) * pitch_x
     used_y = size + (count_y - 1) * pitch
     start_x = snap((x0 + x1 - used_x) / 2)
     start_y = snap((y0 + y1 - used_y) / 2)
     for i in range(count_x):
         for j in range(count_y):
-            x = start_x + i * pitch
+            x = start_x + i * pitch_x
             y = start_y + j * pitch
             rect(cell, via, x, y, x + size, y + size)
 
@@ -229,11 +234,16 @@ def contact_array(cell, x0, y0, x1, y1):
     pitch = size + space
     count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     count_y = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start_x = snap((x0 + x1 - size - (count_x - 1) * pitch) / 2)
+    pitch_x = pitch
+    if count_x > 4 and count_y > 4:
+        # arrays beyond 4 x 4 need 0.2 um between columns (Cnt.b1)
+        pitch_x = size + 0.2
+        count_x = max(1, int((x1 - x0 - size) / pitch_x + 1e-6) + 1)
+    start_x = snap((x0 + x1 - size - (count_x - 1) * pitch_x) / 2)
     start_y = snap((y0 + y1 - size - (count_y - 1) * pitch) / 2)
     for i in range(count_x):
         for j in range(count_y):
-            x = start_x + i * pitch
+            x = start_x + i * pitch_x
             y = start_y + j * pitch
             rect(cell, "cont", x, y, x + size, y + size)
 

@@ -1,0 +1,144 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit
+
+# instance: kind, w, l, ng (cmim: w, l)
+DEVICES = {
+    "xm5": ("nmos", 190, 0.13, 38),
+    "xm6": ("nmos", 250, 0.25, 50),
+    "xm6f": ("nmos", 250, 0.13, 50),
+    "xcout": ("cmim", 20, 20),
+}
+
+RAIL = 3.0
+COLUMN = 2.0
+DEVICE_GAP = 1.6
+TAP = 1.2
+PULLBACK = 0.2
+
+
+def params(kind, *size):
+    if kind == "cmim":
+        return {"w": kit.um(size[0]), "l": kit.um(size[1])}
+    w, l, ng = size
+    return kit.mos_params(w, l, round(ng))
+
+
+def overlap(a, b, inset=0.06):
+    return (max(a[0], b[0]) + inset, max(a[1], b[1]) + inset, min(a[2], b[2]) - inset, min(a[3], b[3]) - inset)
+
+
+def join(cell, strap, band):
+    kit.via_array(cell, "via2", *overlap(strap, band))
+
+
+def gate_column(cell, bars, x0, low, high):
+    for bar in bars:
+        kit.rect(cell, "m1", x0, bar[1], bar[0] + 0.3, bar[3])
+    kit.via_stack(cell, "m1", "m3", x0 + 0.1, low, x0 + COLUMN - 0.1, high)
+
+
+def build():
+    requests = {}
+    for name, (kind, *size) in DEVICES.items():
+        requests[name] = (kind, params(kind, *size))
+    names = {name: kit.pcell_name(*request) for name, request in requests.items()}
+    cells = kit.pcells({names[name]: request for name, request in requests.items()})
+    cell = gdstk.Cell("buffer")
+
+    def mos(name, y, ends):
+        _, w, _, ng = DEVICES[name]
+        return kit.Mos(cell, cells[names[name]], x_device, y, w, round(ng), gate_ends=ends)
+
+    # transistor stack
+    enh_x = 0.0
+    vbs_x = enh_x + COLUMN + 1.0
+    x_device = vbs_x + COLUMN + 0.8
+    m6f = mos("xm6f", 3.0, ("bottom",))
+    m6 = mos("xm6", m6f.top + DEVICE_GAP, ("bottom",))
+    m5 = mos("xm5", m6.top + DEVICE_GAP, ("top", "bottom"))
+    devices = (m5, m6, m6f)
+    right = max(d.right for d in devices)
+
+    # substrate ties
+    tap_x = vbs_x + COLUMN + 0.6
+    column_x = right + 1.0
+    top_tap = m5.top + 1.0
+    bottom_tap = 0.5
+    kit.tap(cell, "p", tap_x, bottom_tap, column_x + TAP, bottom_tap + TAP)
+    kit.tap(cell, "p", tap_x, top_tap, column_x + TAP, top_tap + TAP)
+    column = (column_x, bottom_tap, column_x + TAP, top_tap + TAP)
+    kit.rect(cell, "activ", *column)
+    kit.rect(cell, "psd", column[0] - 0.03, column[1] - 0.03, column[2] + 0.03, column[3] + 0.03)
+    kit.rect(cell, "m1", column[0] + 0.02, column[1] + 0.02, column[2] - 0.02, column[3] - 0.02)
+    # keep the column's contacts clear of the strips' own, which would merge into bars
+    kit.contact_array(cell, column_x + 0.07, bottom_tap + TAP + 0.15, column_x + TAP - 0.07, top_tap - 0.15)
+    kit.via_stack(cell, "m1", "m3", tap_x + 0.1, bottom_tap + 0.12, column_x - 0.3, bottom_tap + TAP - 0.12)
+
+    # output capacitor
+    stack_x = column_x + TAP + 1.0
+    o5_low = m6.drain[1] + PULLBACK
+    o5_high = m5.source[3] - PULLBACK
+    stack = (stack_x + 0.42, o5_low + 0.5, stack_x + 3.5, o5_high - 0.5)
+    kit.via_stack(cell, "m3", "tm1", *stack)
+    plate_x = stack[2] + 0.42 + 1.5
+    _, cap_w, cap_l = DEVICES["xcout"]
+    height = m5.top + 1.4 + RAIL
+    cap_y = min((o5_low + o5_high - cap_l) / 2, height - cap_l - 0.6)
+    cap_y = max(cap_y, RAIL + 1.0)
+    cap_x = plate_x + 0.6
+    cell.add(gdstk.Reference(cells[names["xcout"]], (kit.snap(cap_x), kit.snap(cap_y))))
+    kit.rect(cell, "tm1", stack[0] - 0.42, stack[1] - 0.42, cap_x + 2.0, stack[3] + 0.42)
+    width = cap_x + cap_w + 0.6 + 2.0
+    rf_out = kit.rect(cell, "m5", cap_x + cap_w, cap_y - 0.6, width, cap_y + cap_l + 0.6)
+
+    # drain and source bands
+    vdd_rail = kit.rect(cell, "m3", 0, height - RAIL, plate_x - 1.0, height)
+    vdd = kit.rect(cell, "m3", m5.drain[0], m5.drain[1] + PULLBACK, m5.drain[2], height - RAIL)
+    join(cell, m5.drain, vdd)
+    o5 = kit.rect(cell, "m3", x_device, o5_low, stack[2] + 0.05, o5_high)
+    join(cell, m5.source, o5)
+    join(cell, m6.drain, o5)
+    s6 = kit.rect(cell, "m3", x_device, m6f.drain[1] + PULLBACK, max(m6.right, m6f.right) + 0.03,
+                  m6.source[3] - PULLBACK)
+    join(cell, m6.source, s6)
+    join(cell, m6f.drain, s6)
+    vss_rail = kit.rect(cell, "m3", tap_x, 0, width, RAIL)
+    vss = kit.rect(cell, "m3", m6f.source[0], 0, m6f.source[2], m6f.source[3] - PULLBACK)
+    join(cell, m6f.source, vss)
+
+    # gates
+    top_bar, bottom_bar = m5.gate_bars["top"], m5.gate_bars["bottom"]
+    b_low = (bottom_bar[1] + bottom_bar[3]) / 2 - 0.25
+    b_high = (top_bar[1] + top_bar[3]) / 2 + 0.25
+    gate_column(cell, (top_bar, bottom_bar), vbs_x, b_low, b_high)
+    b = kit.rect(cell, "m3", 0, b_low - 0.05, vbs_x + COLUMN - 0.05, b_high + 0.05)
+    ports = {"b": [("m3", b)], "rf_out": [("m5", rf_out)], "vdd": [("m3", vdd_rail)], "vss": [("m3", vss_rail)]}
+    for name, device, x in (("vbs", m6, vbs_x), ("enh", m6f, enh_x)):
+        bar = device.gate_bars["bottom"]
+        middle = (bar[1] + bar[3]) / 2
+        gate_column(cell, (bar,), x, middle - 0.25, middle + 0.25)
+        kit.rect(cell, "m3", x, 0, x + COLUMN, middle + 0.3)
+        ports[name] = [("m3", (x, 0, x + COLUMN, COLUMN))]
+
+    for name, shapes in ports.items():
+        metal, (x0, y0, x1, y1) = shapes[0]
+        kit.label(cell, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
+    (left, bottom), _ = cell.bounding_box()
+    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
+        raise SystemExit(f"buffer starts at ({left:.3f}, {bottom:.3f})")
+    return cell, ports
+
+
+if __name__ == "__main__":
+    top, ports = build()
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    kit.BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(kit.BUILD / "buffer.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"buffer {x1 - x0:.2f} x {y1 - y0:.2f} um")
