@@ -15,7 +15,10 @@ setup:
 tables: setup
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-typical: tables
+layout: setup
+	$(PYTHON) tools/layout/lna_core.py
+
+typical: tables layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -24,11 +27,12 @@ typical: tables
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: tables
+signoff: tables layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lna_core.toml
 
 # outside ci: the shortest benches at the crossings of the ranges
-crossings: tables
+crossings: tables layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "== $$corner"; \

@@ -61,3 +61,135 @@ M1 replica at high supply
 A diode replica with a cascode ran M1 22% high at ff and 1.32 V, because M1's drain follows
 vdd through its cascode and the replica's drain does not. A small loop now trims the driving
 diode until the replica, held at M1's drain voltage, carries its mirror current.
+
+Intercept read in compression
+-----------------------------
+
+The first iip3 bench used tones of -25 dBm. There the fundamental sat 4.5 dB under its linear
+value and the IM3 slope was 1.4:1, so its -16.6 dBm was no intercept. The bench now takes
+two levels, -45 and -40 dBm, and measure.intercept refuses a side whose IM3 slope lies
+outside 2.7 to 3.3. At tt the intercept is -18.7 dBm with the buffer at 2 mA and -17.5 dBm
+at 2.5 mA (`signoff sim signoff/lna.toml iip3 --corner tt`). Node b alone gives -9.4 dBm,
+so the follower into 50 ohm costs about 8 dB.
+
+Wake-up after a short power-down
+--------------------------------
+
+The wake boost's timer (82 kohm and 1 pF) discharged only through its resistor. After a
+30 ns power-down the timer was still charged, so the boost was skipped although the
+pull-downs had emptied the bias nodes. The rewake bench gave 193 ns at tt, and at ss_cold
+the output was still outside the 1 dB band 240 ns after the edge. An NMOS on enb (xdr) now
+empties the timer within a few nanoseconds of every power-down. Both rewake records take
+about 72 ns at tt (`signoff sim signoff/lna.toml rewake --corner tt`).
+
+Replica headroom
+----------------
+
+At ff_hot the bias block's replica of M1C had 26 mV of V_DS over V_DSsat. Its drain sits
+|V_GS| of xmx under vdd and its source V_GS of the replica under vdd, and the mirror unit
+xmp3 takes the rest, so the two devices share a fixed budget. Widening xmx alone moved the
+budget from one to the other. Running the replica at twice M1C's density gave 92 mV, but
+then its source sat under d1 and M1 ran 7% over its ratio. M1C now runs at 57 uA/um (100 um)
+with the replica at the same density, the mirror units are 5/0.5 um (gm/ID about 9.5, which
+lowers their V_DSsat and raises pgate), xmx is 100 um, and the sink replica's level shift is
+1.7 kohm. Every saturated device has 104 mV or more at the five corners
+(`signoff sim signoff/lna.toml bias`). S21 at tt fell 0.5 dB and NF rose 0.02 dB.
+
+Current spread over mismatch
+----------------------------
+
+Over 60 samples (seed 7) sigma(P) was 0.44 mW. The kit's mismatch model draws a 2 nm length
+error for each instance, 1.5% of L at 0.13 um, on top of the area-scaled threshold. Doubling
+the reference pair's area brought sigma to 0.37 mW, and splitting M1, M3 and their replicas
+into instances (so that their length draws average as across a drawn array) to 0.35 mW with
+the pair at four times its area. The pair at four times its area puts about 6 pF on ngate,
+so twice is kept. With the buffer back at 2.5 mA, sigma(P) is 0.40 mW (2.5%) and the power
+17.80 mW at mean plus three sigma (`signoff sim signoff/lna.toml power --corner tt
+--samples 60 --seed 7`). The replicas of M1, M3 and the sinks carry most of what is left,
+and more replica area costs replica current at the same density.
+
+Die supply resonance
+--------------------
+
+The bulk decap units had 41 ohm each, about 3 ohm in all against a Z0 of about 3 ohm, and
+die vdd peaked 2.7 dB over the board ripple near 355 MHz. Behind the bond wire, the rail
+over the ripple is (1 + sRC)/(1 + sRC + s^2 LC) for a series-RC shunt, which exceeds 1 at
+every frequency below sqrt(2) f0 whatever R is, by about 10 log(1 + Z0^2/R^2) at f0. Units of
+120, 200 and 300 ohm gave +0.62, +0.25 and +0.19 dB at tt. 200 ohm is kept, which leaves
++0.19 to +0.33 dB over the corners and the supply gain at -32.2 dB or lower
+(`signoff sim signoff/lna.toml psr`).
+
+Match with the wire loads doubled
+---------------------------------
+
+With every wire-load estimate of lna_core doubled, S11 reached -7.7 dB at ss_cold and NF
+4.76 dB at ff_hot. The input is capacitive across the band and its real part falls to 28 ohm
+at 8.5 GHz. Runs of sp and noise at the five corners, loads doubled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_in (nH)
+     - R_F (um long)
+     - worst S11 (dB)
+     - worst NF (dB)
+   * - 1.0
+     - 3.0
+     - -7.69
+     - 4.76
+   * - 0.9
+     - 3.0
+     - -8.92
+     - 4.94
+   * - 0.9
+     - 3.6
+     - -8.00
+     - 4.80
+   * - 0.85
+     - 3.6
+     - -8.76
+     - 4.94
+   * - 0.85
+     - 4.0
+     - -8.23
+     - 4.86
+   * - 0.8
+     - 3.6
+     - -9.76
+     - 5.13
+
+A smaller L_in moves the match up the band but lowers its shunt loss resistance (Q times
+omega L), which the noise figure pays for. L_in lies outside the core, so it is set against
+the extracted netlist.
+
+Crossings
+---------
+
+`make crossings` runs the bias, sp, noise, psr, loop, pd and startup benches once at the
+crossings of signoff/crossings/lna.toml, on the schematic. Every locked row holds there: S21
+12.42 dB or more (ss_hot_bcs), NF 4.93 dB or less (ff_hot_low), S11 -9.08 dB or less
+(fs_low), supply gain -32.7 dB or less, power-down 0.66 uA or less, loop margin 94 degrees
+or more, and start-up 1.000. The project's headroom row misses at four crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least V_DS - V_DSsat
+     - Device
+   * - fs_high (fs, 1.32 V, 85 C)
+     - 66 mV
+     - xm1c, the replica of M1C
+   * - fs_low (fs, 1.08 V, -20 C)
+     - 71 mV
+     - xm1c
+   * - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 81 mV
+     - xmp3, mirror unit of the sense branch
+   * - ss_hot_bcs (ss, 1.08 V, 85 C, bcs)
+     - 81 mV
+     - xm1r, M1's replica
+
+A slow pmos raises |V_GS| of xmx and pulls the sense branch's cascode drain toward the
+replica, so the fs crossings take the headroom of xm1c. These cases are listed in
+signoff/pending.

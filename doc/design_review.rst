@@ -3,7 +3,10 @@ Design review
 
 The architecture was reviewed before any circuit was designed, by reading and hand
 calculation. Each finding below has a failing case, a fix as built and the run that covers
-it. A second reading of the plan added case R1, which concerns the wake measurement.
+it. A second reading of the plan added case R1, which concerns the wake measurement. Cases R2
+to R8 come from simulations of the first landed circuit, with probe copies of its benches.
+Runs named as `BENCH at CORNER` are `signoff sim signoff/lna.toml BENCH --corner CORNER` on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +80,70 @@ it. A second reading of the plan added case R1, which concerns the wake measurem
        of that amplitude.
      - wake bench (rows wake and wake_tail), and the 308 ns case in
        tests/test_measure_settle.py and tests/test_post.py.
+   * - R2
+     - tt, tones of -25 dBm: the output fundamental sits 4.5 dB under linear and the IM3
+       slope is 1.4:1, so the printed -16.6 dBm was read in compression.
+     - medium
+     - The iip3 bench runs two levels, -45 and -40 dBm. measure.intercept refuses the figure
+       when the fitted IM3 slope lies outside 2.7 to 3.3 or the fundamental's outside 0.9 to
+       1.1, and extrapolates the lower level at 1:3. It reads -18.7 dBm on the first circuit
+       and -17.5 dBm with the buffer at 2.5 mA (-9.4 dBm at node b). The stretch row stays
+       unmet.
+     - iip3 at tt (rows iip3, figure iip3_node_b_dbm), and tests/test_measure_intercept.py
+       with a known cubic in both orders of the levels and a compressing case.
+   * - R3
+     - Wire-load estimates doubled, ss_cold at 8.5 GHz: S11 -7.76 dB.
+     - high
+     - Not fixed on the schematic. With the loads doubled a smaller L_in gives the match at
+       the cost of its shunt loss (0.8 nH: S11 -9.8 dB, NF 5.1 dB at ff_hot). L_in is a
+       model outside the core, so it is set on the extracted netlist.
+     - sp and noise at every corner with the loads doubled (doc/design_notes.rst), listed in
+       signoff/pending as doubled_wire_loads.
+   * - R4
+     - ff_hot at 6 GHz: NF 4.70 dB, and the hand budget held a third of the simulated F - 1.
+     - high
+     - The contributor table of doc/design.rst comes from the noise_terms bench. NF is
+       4.76 dB at ff_hot with the loads doubled, against an aim of 4.4 dB.
+     - noise at every corner (rows nf and nf_stretch), noise_terms at every corner.
+   * - R5
+     - tt: die vdd peaks +2.7 dB over the board ripple at 355 MHz, with 3 ohm of damping in
+       series with 103 pF.
+     - medium
+     - Each bulk decap unit has 200 ohm in series (14 ohm in all, about 4 Z0), and the peak
+       is +0.19 to +0.33 dB over the corners. 0 dB is out of reach: behind an inductive
+       bond wire any capacitive or series-RC shunt lifts the die rail above the source below
+       sqrt(2) f0, by about 10 log(1 + Z0^2/R^2). The mixer's port is referred to die vss.
+     - psr at every corner (rows supply_gain and die_vdd_peak, the latter out of reach with
+       three recorded attempts).
+   * - R6
+     - ff_hot: the M1C replica in the bias block has 26 mV of V_DS over V_DSsat, xmsr 70 mV,
+       xmp3 79 mV; ss_hot: xmn2 79 mV.
+     - medium
+     - M1C runs at 57 uA/um and its replica xm1c at the same density, so the replica's
+       source sits at d1 with more V_GS to spare. The mirror units are 5/0.5 um (gm/ID about
+       9.5), xmx is 100 um so that xmp3 and xm1c share what is left, and the level shift of
+       the sink replica is 1.7 kohm. Every saturated device has 104 mV or more at every
+       corner.
+     - bias at every corner (row bias_headroom, 100 mV or more), table in doc/design.rst.
+   * - R7
+     - 60 samples, seed 7: power 17.53 mW at mean plus three sigma (sigma 3.8%), S21 sigma
+       0.6 dB, and the buffer had been cut to 2 mA to pass.
+     - medium
+     - The reference pair has twice its area, and M1, M3 and their replicas are split into
+       instances that draw their lengths apart (the kit draws a 2 nm length error for each
+       instance, 1.5% of L at 0.13 um). Sigma(P) is 0.40 mW (2.5%) and sigma(S21) 0.47 dB,
+       over the aims of 1.5% and 0.3 dB. The buffer is back at 2.5 mA, and power is
+       17.80 mW at mean plus three sigma.
+     - power at tt over 60 samples (seed 7) and the locked mismatch rows over 20; listed in
+       signoff/pending as mismatch_aim.
+   * - R8
+     - en low for 30 ns, then high: the wake boost's timer is still charged, so the boost is
+       skipped while the bias nodes have been pulled to vss. The output needs 193 ns at tt,
+       and at ss_cold it is still outside the 1 dB band 240 ns after the edge.
+     - high
+     - An NMOS on enb empties the timer's capacitor within a few nanoseconds of every
+       power-down. Two records hold the 200 ns at every corner: a 30 ns power-down, and an
+       edge that falls 40 ns into a wake-up and rises 20 ns later. Both take about 72 ns at
+       tt.
+     - rewake at every corner (rows rewake_short and rewake_edge), and the two records in
+       tests/test_post.py.
