@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import DeadBiasError  # noqa: E402
+from measure import InputError  # noqa: E402
 from measure import bias, intercept, loop, noise, settle, sparam  # noqa: E402
 from measure.ngspice import check_log, read_printed, read_wrdata  # noqa: E402
 from measure.settle import settle_to_percent, time_mean  # noqa: E402
@@ -61,6 +62,74 @@ def post_noise(run):
     data = read_wrdata(run / "noise.dat")
     f = data["frequency"].real
     print_figure("nf_max_db", noise.band_max_nf_db(f, data["inoise_spectrum"].real, SOURCE_OHM, *BAND))
+
+
+NOISE_GROUPS = (
+    ("m1", r"\.xinput\.xm1_\d+\.", "M1"),
+    ("m1c", r"\.xinput\.xm1c\.", "M1C"),
+    ("m2", r"\.xinput\.xm2[sf]?\.", "M2, sink and footer"),
+    ("rf", r"\.xinput\.xrf\.", "R_F"),
+    ("rl1", r"\.xinput\.xrl1\.", "R_L1"),
+    ("lin", r"\.xinductors\.xl_in\.r1$", "L_in loss"),
+    ("m3", r"\.xgain\.xm3_\d+\.", "M3"),
+    ("m4", r"\.xgain\.xm4\.", "M4"),
+    ("rl2", r"\.xgain\.xrl2\.", "R_L2"),
+    ("buffer", r"\.xbuffer\.", "buffer"),
+    ("bias", r"\.xbias\.", "bias block"),
+)
+M1_SOURCES = {"idid": "M1 channel (idid)", "igig": "M1 induced gate (igig)", "rgate": "M1 gate resistance"}
+
+
+def post_noise_terms(run):
+    op = alive(run)
+    needed = ("m1_gm", "m1_sid", "m1_cigid", "m1_kelvin", "m2_gm", "m2_sid", "sink_sid", "rf_ohm", "rl1_ohm")
+    missing = [name for name in needed if name not in op]
+    if missing:
+        raise InputError(f"op.txt: no {', '.join(missing)}")
+    vectors = noise.read_noise_raw(run / "noise_terms.raw")
+    f = vectors["frequency"]
+    powers = noise.device_noise_powers(vectors)
+    members = noise.group_devices(powers, [(key, pattern) for key, pattern, _ in NOISE_GROUPS])
+    grouped = {key: sum((powers[name] for name in names), np.zeros_like(f)) for key, names in members.items()}
+    terms = noise.excess_noise_terms(vectors, grouped, SOURCE_OHM)
+    m1_terms = noise.excess_noise_terms(vectors, noise.split_by_source(vectors, members["m1"], M1_SOURCES), SOURCE_OHM)
+
+    labels = {key: label for key, _, label in NOISE_GROUPS} | {"rest": "rest"}
+    m1_rows = [("  " + label, m1_terms[source]) for source, label in M1_SOURCES.items()]
+    rows = [(labels["m1"], terms["m1"])] + m1_rows + [("  M1 other", m1_terms["other"])]
+    rows += [(labels[key], terms[key]) for key in list(terms)[1:]]
+    excess = noise.noise_factor(vectors["inoise_spectrum"], SOURCE_OHM) - 1.0
+    print("terms of F - 1, each the share of the output noise power times F - 1")
+    print(f"{'contributor':<26}" + "".join(f"{hz / 1e9:>15.2f} GHz" for hz in f))
+    for label, term in rows:
+        print(f"{label:<26}" + "".join(f"{value:>10.4f} {100 * value / whole:5.1f}%" for value, whole in zip(term, excess)))
+    print(f"{'F - 1':<26}" + "".join(f"{value:>10.4f}{'':9}" for value in excess))
+    nf_db = noise.noise_figure_db(vectors["inoise_spectrum"], SOURCE_OHM)
+    print(f"{'NF (dB)':<26}" + "".join(f"{value:>10.3f}{'':9}" for value in nf_db))
+    for key in ("bias", "rest"):
+        if members[key]:
+            largest = max(members[key], key=lambda name: sparam.value_at(f, powers[name], CENTER_HZ).real)
+            print(f"largest in {labels[key]} at 7.25 GHz: {largest}")
+
+    inoise_center = sparam.value_at(f, vectors["inoise_spectrum"], CENTER_HZ).real
+    print_figure("nf_center_db", noise.noise_figure_db(inoise_center, SOURCE_OHM))
+    center = {key: sparam.value_at(f, term, CENTER_HZ).real for key, term in terms.items()}
+    for key in sorted(center, key=center.get, reverse=True)[:3]:
+        print_figure(f"f_{key}", center[key])
+
+    # m1 channel term with the loop closed, against a plain common-source stage at equal gm
+    # psp's idid holds S_id (1 - cigid^2) only, so the references use that part too
+    s_idid = noise.uncorrelated_drain_noise(op["m1_sid"], op["m1_cigid"])
+    r_feedback = op["rf_ohm"] + 1.0 / op["m2_gm"]
+    print(f"M1 gm {op['m1_gm'] * 1e3:.2f} mS at {op['m1_kelvin']:.2f} K, cigid {op['m1_cigid']:.3f}, "
+          f"gamma of the idid part {noise.channel_gamma(s_idid, op['m1_gm'], op['m1_kelvin']):.3f}")
+    print(f"R_F {op['rf_ohm']:.1f} ohm, R_L1 {op['rl1_ohm']:.1f} ohm, 1/gm2 {1.0 / op['m2_gm']:.1f} ohm, "
+          f"S_id of M2 {op['m2_sid']:.4g} and of its sink {op['sink_sid']:.4g} A^2/Hz")
+    print_figure("m1_gamma", noise.channel_gamma(op["m1_sid"], op["m1_gm"], op["m1_kelvin"]))
+    print_figure("r_feedback_ohm", r_feedback)
+    print_figure("m1_channel_closed", sparam.value_at(f, m1_terms["idid"], CENTER_HZ).real)
+    print_figure("m1_channel_open", noise.open_loop_channel_term(s_idid, op["m1_gm"], SOURCE_OHM))
+    print_figure("m1_channel_equation", noise.shunt_feedback_channel_term(s_idid, op["m1_gm"], SOURCE_OHM, r_feedback))
 
 
 def post_psr(run):

@@ -99,7 +99,14 @@ R_F' = R_S (1 + a2 A1).
 The stage's gain from the gate is -A1 = -gm1 Z_a. With the source matched, v_x is half of the
 source voltage, so the transducer gain of the whole amplifier is S21 = v_out / v_x.
 
-For the noise factor, M1's drain noise current i_n1 (4 k T gamma gm1) flows into Z_a with the
+Noise terms
+~~~~~~~~~~~
+
+Every noise term is referred to the source at T0 = 290 K, so F is 1 plus the sum of the terms.
+A device at temperature T gives T/T0 times its value at T0, and the hand values below include
+that factor.
+
+M1's drain noise current i_n1, of density S_id = 4 k T gamma gm1, flows into Z_a with the
 signal. Solving the node equation at x with the feedback gives an equivalent source voltage
 of (i_n1/gm1)(1 + R_S/R_F'), so
 
@@ -107,20 +114,363 @@ of (i_n1/gm1)(1 + R_S/R_F'), so
 
    F_{M1} = \frac{\gamma \left(1 + R_S/R_F'\right)^2}{g_{m1} R_S}
 
-The feedback resistor's noise voltage enters in series with R_F' and is divided down by
-R_S/R_F', and the follower's noise adds in the same way through 1/gm2:
+A common-source stage of the same gm1 driven straight from R_S has gamma/(gm1 R_S). The loop
+returns M1's drain noise to the gate in antiphase, but it returns the signal in the same way,
+so the input-referred channel noise is not reduced, and the feedback path adds the factor
+(1 + R_S/R_F')^2.
+
+The kit's PSP model splits S_id in two. Its idid source holds S_id (1 - c^2), where c is the
+correlation of gate and drain noise (the operating-point value cigid, 0.46 for M1 at tt). The
+remaining c^2 S_id is driven by the same source as the induced gate noise and is reported with
+it under igig. The M1 channel rows below are the idid part alone, so their hand values use
+S_id (1 - c^2). This is gamma = 0.62 at tt, against 0.79 for the whole drain noise.
+
+The noise voltage of R_F enters in series with R_F' and is divided down by R_S/R_F'. The noise
+currents of the follower and of its sink both flow at node f and act through 1/gm2 in the same
+way. R_L1's noise current enters node a as M1's does, and the series loss r of L_in acts at the
+gate as a shunt resistance (omega L_in)^2 / r:
 
 .. math::
 
    F_{R_F} = \frac{R_F R_S}{R_F'^2}, \qquad
-   F_{M2} \approx \frac{\gamma_2 R_S}{g_{m2} R_F'^2}
+   F_{M2} = \frac{\left(S_{M2} + S_{sink}\right) R_S}{4 k T_0 \, g_{m2}^2 R_F'^2}
 
-The terms of R_L1, M1C and the stages behind are divided by the stage gain. With the sizes
-below (gm1 about 65 mS, gamma 0.84 from the sizing tables, R_F' about 300 ohm), F_M1 is
-about 0.35, F_RF 0.11 and F_M2 0.04 by hand. The simulated noise figure at tt is 3.92 dB
-(F = 2.47), so the rest of the amplifier adds about 1.0 to F. In a .noise run at tt with the
-first cut of the bias block and M1 at 320 um, the largest contributors were, in order, M1,
-M1C, R_F, R_L1, the loss of L_in and M3.
+.. math::
+
+   F_{R_{L1}} = \frac{\left(1 + R_S/R_F'\right)^2}{g_{m1}^2 R_{L1} R_S}, \qquad
+   F_{L_{in}} = \frac{R_S \, r}{\left(\omega L_{in}\right)^2}
+
+M1C's channel noise reaches node a through the capacitance at d1, so its term grows nearly
+with the square of frequency. The terms of M3 and the later stages are divided by the gain to
+node a. Neither has a hand value here.
+
+The hand values use the operating point that the noise_terms bench prints in its log at tt
+(`signoff sim signoff/lna.toml noise_terms --corner tt --samples 0`, on the schematic). There
+gm1 is 67.0 mS, R_F is 211.9 ohm (the kit's rppd with its end resistance) and 1/gm2 is
+92.3 ohm, so R_F' is 304 ohm. R_L1 is 154.4 ohm, and S_id is 1.52e-22 A^2/Hz for M2 and
+1.75e-22 A^2/Hz for its sink. The inductor model gives L_in an r of 4.56 ohm. The bench values
+are the 7.25 GHz column of the tt table in the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Hand, tt
+     - Bench, tt, 7.25 GHz
+   * - M1 channel (idid)
+     - 0.262
+     - 0.322
+   * - R_F
+     - 0.118
+     - 0.137
+   * - M2, sink and footer
+     - 0.094
+     - 0.091
+   * - R_L1
+     - 0.041
+     - 0.113
+   * - L_in loss
+     - 0.114
+     - 0.141
+
+M2 and its sink agree with the hand value to 3%, and the sink adds a little more than M2
+itself. The terms at the gate (M1, R_F and L_in) read 15 to 25% above their hand values. R_L1
+reads 2.8 times its hand value and rises from 0.093 at 6.0 GHz to 0.154 at 8.5 GHz, so the
+terms at node a are taken from the bench and not from the equations.
+
+Channel noise and the feedback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The feedback removes none of M1's channel noise. With the loop closed the channel term is 1.60
+to 1.75 times the open-loop value at equal gm1, where the equation predicts (1 + R_S/R_F')^2,
+which is 1.32 to 1.40. The bench lies 22 to 25% above the equation at every corner, about the
+excess that R_F and L_in show at the gate.
+
+The closed-loop value is the idid term of the four M1 instances at 7.25 GHz. The open-loop value
+is S_id (1 - c^2) / (4 k T0 gm1^2 R_S), which is gamma/(gm1 R_S) for the idid part, scaled by
+T/T0. Its gm1 and S_id are the sums of gm and sid over the four instances at the bench's
+operating point, and c is the cigid of the first instance (the four are alike). The equation value is the open-loop value times (1 + R_S/R_F')^2, with
+R_F from the r_dc of the rppd and gm2 from the same operating point. The columns are the figures
+m1_channel_closed, m1_channel_open and m1_channel_equation of
+`signoff sim signoff/lna.toml noise_terms --corner CORNER --samples 0`, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm1 (mS)
+     - R_F' (ohm)
+     - Closed
+     - Open
+     - Equation
+     - Closed / open
+     - Closed / equation
+   * - tt
+     - 67.0
+     - 304
+     - 0.322
+     - 0.193
+     - 0.262
+     - 1.67
+     - 1.23
+   * - ss_cold
+     - 68.7
+     - 330
+     - 0.262
+     - 0.159
+     - 0.211
+     - 1.64
+     - 1.24
+   * - ss_hot
+     - 61.1
+     - 341
+     - 0.414
+     - 0.259
+     - 0.340
+     - 1.60
+     - 1.22
+   * - ff_cold
+     - 73.0
+     - 271
+     - 0.263
+     - 0.150
+     - 0.211
+     - 1.75
+     - 1.25
+   * - ff_hot
+     - 65.0
+     - 280
+     - 0.414
+     - 0.244
+     - 0.339
+     - 1.70
+     - 1.22
+
+Noise contributors
+------------------
+
+The noise_terms bench (benches/noise_terms.sp) is the noise bench with .noise at 6.0, 7.25 and
+8.5 GHz. Its post step takes each device's output noise power from ngspice, groups the devices
+by circuit element and gives each group its share of the output noise power times F - 1, so the
+groups add up to F - 1. M1 holds the four instances, and the rows below it are its parts (other
+is its flicker, junction and gate leakage noise). M2 includes its sink and footer, and L_in loss
+is the series resistor inside the inductor model. The buffer holds M5, M6, its footer and C_out,
+and the bias block holds every device of xbias. The rest is mostly the loss of L_d1 (0.032 of
+0.048 at tt and 7.25 GHz).
+
+At tt, from `signoff sim signoff/lna.toml noise_terms --corner tt --samples 0`, on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - 6.0 GHz
+     - 7.25 GHz
+     - 8.5 GHz
+   * - M1
+     - 0.486
+     - 0.416
+     - 0.454
+   * - M1, channel (idid)
+     - 0.363
+     - 0.322
+     - 0.365
+   * - M1, induced gate (igig)
+     - 0.105
+     - 0.081
+     - 0.078
+   * - M1, gate resistance
+     - 0.017
+     - 0.013
+     - 0.011
+   * - M1, other
+     - 0.001
+     - 0.001
+     - 0.001
+   * - M1C
+     - 0.116
+     - 0.163
+     - 0.224
+   * - M2, sink and footer
+     - 0.080
+     - 0.091
+     - 0.105
+   * - R_F
+     - 0.142
+     - 0.137
+     - 0.131
+   * - R_L1
+     - 0.093
+     - 0.113
+     - 0.154
+   * - L_in loss
+     - 0.225
+     - 0.141
+     - 0.098
+   * - M3
+     - 0.206
+     - 0.143
+     - 0.106
+   * - M4
+     - 0.025
+     - 0.027
+     - 0.032
+   * - R_L2
+     - 0.050
+     - 0.029
+     - 0.019
+   * - buffer
+     - 0.035
+     - 0.030
+     - 0.037
+   * - bias block
+     - 0.008
+     - 0.005
+     - 0.004
+   * - rest
+     - 0.065
+     - 0.048
+     - 0.048
+   * - F - 1
+     - 1.531
+     - 1.344
+     - 1.413
+   * - NF (dB)
+     - 4.03
+     - 3.70
+     - 3.83
+
+ss_hot has the largest noise figure of the five corners, 4.79 dB at 6.0 GHz from
+`signoff sim signoff/lna.toml noise --samples 0` (ff_hot follows with 4.78 dB). At ss_hot, from
+`signoff sim signoff/lna.toml noise_terms --corner ss_hot --samples 0`, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - 6.0 GHz
+     - 7.25 GHz
+     - 8.5 GHz
+   * - M1
+     - 0.622
+     - 0.525
+     - 0.566
+   * - M1, channel (idid)
+     - 0.475
+     - 0.414
+     - 0.463
+   * - M1, induced gate (igig)
+     - 0.126
+     - 0.095
+     - 0.090
+   * - M1, gate resistance
+     - 0.020
+     - 0.015
+     - 0.012
+   * - M1, other
+     - 0.001
+     - 0.001
+     - 0.001
+   * - M1C
+     - 0.174
+     - 0.244
+     - 0.337
+   * - M2, sink and footer
+     - 0.086
+     - 0.100
+     - 0.118
+   * - R_F
+     - 0.150
+     - 0.144
+     - 0.138
+   * - R_L1
+     - 0.128
+     - 0.153
+     - 0.207
+   * - L_in loss
+     - 0.260
+     - 0.165
+     - 0.115
+   * - M3
+     - 0.299
+     - 0.196
+     - 0.138
+   * - M4
+     - 0.048
+     - 0.050
+     - 0.057
+   * - R_L2
+     - 0.081
+     - 0.045
+     - 0.031
+   * - buffer
+     - 0.060
+     - 0.047
+     - 0.057
+   * - bias block
+     - 0.008
+     - 0.005
+     - 0.004
+   * - rest
+     - 0.099
+     - 0.071
+     - 0.070
+   * - F - 1
+     - 2.015
+     - 1.746
+     - 1.838
+   * - NF (dB)
+     - 4.79
+     - 4.39
+     - 4.53
+
+M1 holds 30 to 33% of F - 1 at every corner and frequency, and 73 to 84% of that is its idid
+part. The terms of M1C, R_L1 and M2 grow across the band while those of L_in, M3 and R_L2
+fall. The noise figure is greatest at 6.0 GHz, where L_in's loss and M3 follow M1. The
+figures nf_center_db and the three largest terms at 7.25 GHz at each corner come from
+`signoff sim signoff/lna.toml noise_terms --corner CORNER --samples 0`, and the last column
+from the noise bench, all on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF, 7.25 GHz (dB)
+     - Largest
+     - Second
+     - Third
+     - NF, greatest in band (dB)
+   * - tt
+     - 3.70
+     - M1, 0.416
+     - M1C, 0.163
+     - M3, 0.143
+     - 4.03
+   * - ss_cold
+     - 3.13
+     - M1, 0.325
+     - M1C, 0.136
+     - L_in loss, 0.117
+     - 3.42
+   * - ss_hot
+     - 4.39
+     - M1, 0.525
+     - M1C, 0.244
+     - M3, 0.196
+     - 4.79
+   * - ff_cold
+     - 3.21
+     - M1, 0.339
+     - R_F, 0.131
+     - L_in loss, 0.123
+     - 3.49
+   * - ff_hot
+     - 4.41
+     - M1, 0.547
+     - M3, 0.205
+     - M1C, 0.200
+     - 4.78
 
 Sizing
 ------
@@ -243,11 +593,203 @@ target.
 Headroom
 --------
 
-At ss_cold (1.08 V, -20 C) the enabled operating point has M1's drain d1 at 0.37 V, the
-follower's source f at 0.37 V, M3's drain at 0.41 V and M5's source at 0.41 V. These are
-at least 0.15 V above the V_DSsat of the devices below them (0.16 to 0.2 V from the
-sizing tables), with the footers' drop of under 50 mV taken off. The bias
-block's tightest device is its cascode replica of M1C, with 74 mV of V_DS above V_DSsat.
+Every device that must stay saturated, in the bias block and in the signal path, has at least
+100 mV of V_DS above V_DSsat at every corner (row bias_headroom). The bias bench
+(benches/bias_block.sp) holds the bias block with the signal-path blocks that it biases, and
+its run log lists each device's value. The table gives V_DS - V_DSsat in mV from
+`signoff sim signoff/lna.toml bias --samples 0`, on the schematic, sorted by the least value.
+A split device is represented by its first instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``xbias.xm1c``
+     - M1C replica
+     - 120
+     - 148
+     - 160
+     - 107
+     - 105
+   * - ``xbias.xmsr``
+     - sink replica
+     - 201
+     - 290
+     - 202
+     - 192
+     - 105
+   * - ``xbias.xmp3``
+     - vb1 sense mirror
+     - 187
+     - 244
+     - 134
+     - 203
+     - 105
+   * - ``xinput.xm1r_1``
+     - M1 replica
+     - 260
+     - 114
+     - 117
+     - 407
+     - 412
+   * - ``xbias.xmn2``
+     - reference, long NMOS
+     - 288
+     - 133
+     - 123
+     - 454
+     - 449
+   * - ``xinput.xm1_1``
+     - M1
+     - 284
+     - 136
+     - 139
+     - 430
+     - 437
+   * - ``xbias.xmn1``
+     - reference, short NMOS
+     - 263
+     - 364
+     - 262
+     - 258
+     - 155
+   * - ``xbias.xmy``
+     - steering diode
+     - 275
+     - 336
+     - 248
+     - 278
+     - 198
+   * - ``xinput.xm2s``
+     - M2 sink
+     - 363
+     - 231
+     - 226
+     - 500
+     - 497
+   * - ``xgain.xm3_1``
+     - M3
+     - 389
+     - 254
+     - 266
+     - 516
+     - 527
+   * - ``xbias.xmp2``
+     - reference mirror diode
+     - 347
+     - 423
+     - 347
+     - 332
+     - 256
+   * - ``xbias.xmp4``
+     - vb1 driver mirror
+     - 444
+     - 263
+     - 268
+     - 618
+     - 633
+   * - ``xbuffer.xm6``
+     - M6
+     - 403
+     - 268
+     - 267
+     - 539
+     - 538
+   * - ``xbias.xmp5``
+     - vb3 mirror
+     - 433
+     - 268
+     - 269
+     - 596
+     - 603
+   * - ``xbias.xmz``
+     - steering sink
+     - 410
+     - 532
+     - 440
+     - 378
+     - 272
+   * - ``xbias.xmh``
+     - vb1 diode
+     - 385
+     - 481
+     - 406
+     - 362
+     - 277
+   * - ``xbias.xm3r_1``
+     - M3 replica
+     - 391
+     - 479
+     - 405
+     - 372
+     - 294
+   * - ``xgain.xm4``
+     - M4
+     - 424
+     - 495
+     - 426
+     - 415
+     - 345
+   * - ``xbias.xmp6``
+     - vbs mirror
+     - 543
+     - 379
+     - 375
+     - 708
+     - 705
+   * - ``xbuffer.xm5``
+     - M5
+     - 458
+     - 522
+     - 453
+     - 458
+     - 387
+   * - ``xinput.xm1c``
+     - M1C
+     - 463
+     - 530
+     - 476
+     - 446
+     - 387
+   * - ``xinput.xm2``
+     - M2
+     - 481
+     - 544
+     - 479
+     - 476
+     - 409
+   * - ``xbias.xmp1``
+     - reference mirror
+     - 611
+     - 433
+     - 454
+     - 768
+     - 792
+   * - ``xbias.xsu``
+     - start-up pull-up
+     - 518
+     - 551
+     - 504
+     - 512
+     - 475
+   * - ``xbias.xmx``
+     - sense loop
+     - 654
+     - 540
+     - 548
+     - 784
+     - 777
+
+The least is 104.6 mV, for the M1C replica xbias.xm1c at ff_hot, where the sink replica
+xbias.xmsr and the sense mirror xbias.xmp3 lie within 0.5 mV of it. At ss_cold and ss_hot
+the tightest are the M1 replica, M1 itself and the long reference NMOS xbias.xmn2, with 114
+to 139 mV.
 
 Budgets as built
 ----------------

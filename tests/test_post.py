@@ -183,3 +183,86 @@ def test_bias_refuses_a_bad_headroom_table(tmp_path, garble):
         (tmp_path / "headroom.txt").write_text("gain_m3 = low\n")
     with pytest.raises(InputError):
         post.post_bias(tmp_path)
+
+
+CORE = "n.xdut.xmacro.xcore."
+M1_DEVICE = CORE + "xinput.xm1_1.nsg13_lv_nmos"
+SMALL_DEVICES = [CORE + name for name in ("xinput.xm2.nsg13_lv_nmos", "xinput.xrf.nr1", "xinput.xrl1.nr1",
+                                          "xgain.xm3_1.nsg13_lv_nmos", "xgain.xm4.nsg13_lv_nmos", "xgain.xrl2.nr1",
+                                          "xbuffer.xm5.nsg13_lv_nmos", "xbias.xmp1.nsg13_lv_pmos")]
+LIN_DEVICE = "r.xdut.xmacro.xinductors.xl_in.r1"
+M1C_DEVICE = CORE + "xinput.xm1c.nsg13_lv_nmos"
+REST_DEVICE = "r.xdut.xmacro.xinductors.xl_d1.r1"
+THERMAL_50 = np.sqrt(4.0 * 1.380649e-23 * 290.0 * 50.0)
+
+
+def write_noise_terms_run(folder, lin_center, m1c_center):
+    """Output noise shares of F - 1 per device, F = 2 at 7.25 GHz and 5 at the band edges."""
+    shares = {M1_DEVICE: np.array([0.2, 0.4, 0.3]), LIN_DEVICE: np.array([0.3, lin_center, 0.1]),
+              M1C_DEVICE: np.array([0.1, m1c_center, 0.3])}
+    shares |= {name: np.full(3, 0.01) for name in SMALL_DEVICES}
+    shares[REST_DEVICE] = 1.0 - sum(shares.values())
+    total = 1e-16
+    vectors = {"frequency": np.array([6.0e9, 7.25e9, 8.5e9]),
+               "inoise_spectrum": THERMAL_50 * np.array([2.0, 1.0, 2.0])}
+    for name, share in shares.items():
+        vectors["onoise_" + name] = np.sqrt(share * total)
+    for source, fraction in (("idid", 0.6), ("igig", 0.3), ("rgate", 0.08)):
+        vectors[f"onoise_{M1_DEVICE}_{source}"] = np.sqrt(fraction * shares[M1_DEVICE] * total)
+    vectors["onoise_spectrum"] = np.full(3, np.sqrt(total))
+
+    names = list(vectors)
+    lines = ["Title: * noise terms", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(3):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    (folder / "noise_terms.raw").write_text("\n".join(lines) + "\n")
+
+    s_id = 4.0 * 1.380649e-23 * 300.0 * 0.8 * 0.065
+    (folder / "op.txt").write_text(f"idd = 1.3e-02\nm1_gm = 0.065\nm1_sid = {s_id:.9e}\nm1_cigid = 0.5\n"
+                                   "m1_kelvin = 300.0\nm2_gm = 0.01\nm2_sid = 1.5e-22\nsink_sid = 1.7e-22\n"
+                                   "rf_ohm = 200.0\nrl1_ohm = 150.0\n")
+
+
+@pytest.mark.parametrize("lin_center, m1c_center", [(0.25, 0.15), (0.15, 0.25)])
+def test_noise_terms_figures(tmp_path, capsys, lin_center, m1c_center):
+    write_noise_terms_run(tmp_path, lin_center, m1c_center)
+    post.post_noise_terms(tmp_path)
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["nf_center_db"] == pytest.approx(3.0103, abs=1e-4)
+    largest = {name: value for name, value in found.items() if name.startswith("f_")}
+    assert largest == {"f_m1": pytest.approx(0.4), "f_lin": pytest.approx(lin_center), "f_m1c": pytest.approx(m1c_center)}
+    assert "L_in loss" in out and "M1 channel (idid)" in out
+
+
+def test_noise_terms_channel_references(tmp_path, capsys):
+    write_noise_terms_run(tmp_path, 0.25, 0.15)
+    post.post_noise_terms(tmp_path)
+    found = figures(capsys.readouterr().out)
+    open_loop = 300.0 / 290.0 * 0.8 * 0.75 / (0.065 * 50.0)
+    assert found["m1_channel_closed"] == pytest.approx(0.6 * 0.4)
+    assert found["m1_gamma"] == pytest.approx(0.8)
+    assert found["r_feedback_ohm"] == pytest.approx(300.0)
+    assert found["m1_channel_open"] == pytest.approx(open_loop, rel=1e-5)
+    assert found["m1_channel_equation"] == pytest.approx(open_loop * (1.0 + 50.0 / 300.0) ** 2, rel=1e-5)
+
+
+@pytest.mark.parametrize("garble", ["no raw", "no cigid", "renamed l_in", "dead bias"])
+def test_noise_terms_refuse(tmp_path, garble):
+    write_noise_terms_run(tmp_path, 0.25, 0.15)
+    op = tmp_path / "op.txt"
+    raw = tmp_path / "noise_terms.raw"
+    if garble == "no raw":
+        raw.unlink()
+    elif garble == "no cigid":
+        op.write_text("".join(line + "\n" for line in op.read_text().splitlines() if "cigid" not in line))
+    elif garble == "renamed l_in":
+        raw.write_text(raw.read_text().replace("xl_in", "xl_input"))
+    else:
+        op.write_text(op.read_text().replace("idd = 1.3e-02", "idd = 1.0e-05"))
+    with pytest.raises((InputError, DeadBiasError)):
+        post.post_noise_terms(tmp_path)
