@@ -22,14 +22,14 @@ op
 let idd = -i(vsupply)
 print idd > op.txt
 
-ac dec 40 10e6 100e9
+ac dec 200 10e6 100e9
 let v_break = v(x)
 let i_break = i(vbreak)
 wrdata loop1.dat v_break i_break
 
 alter vbreak ac = 0
 alter ibreak ac = 1
-ac dec 40 10e6 100e9
+ac dec 200 10e6 100e9
 let v_break = v(x)
 let i_break = i(vbreak)
 wrdata loop2.dat v_break i_break

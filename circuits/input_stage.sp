@@ -12,7 +12,7 @@ xm1r_1 replica1 gate1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; m1/19 in two, 15
 xm1r_2 replica1 gate1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 xm1c a cg d1 vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 57 ua/um, gm/id 7, small drain cap on d1
-xrl1 a vdd vss rppd w=6u l=3.3u ; 148 ohm, a1 near 6 with l_d1
+xrl1 a vdd vss rppd w=6u l=7.0u ; 310 ohm, a1 near 10 with l_d1, for the noise of m1, r_f and stage 2
 
 * cascode gate held quiet at rf
 * enh comes from logic, so its noise reaches the output through m1c unless filtered here.
@@ -25,6 +25,6 @@ xm2s f vbs s2 vss sg13_lv_nmos w=100u l=0.25u ng=20 ; 10 ua/um, gm/id 12.1, vdsa
 xm2f s2 enh vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ; footer, triode, under 50 mv
 
 * feedback to the gate
-xrf f nf vss rppd w=4u l=3.0u ; 203 ohm, r_f + 1/gm2 = r_s (1 + a2 a1)
+xrf f nf vss rppd w=2.5u l=3.0u ; 340 ohm, r_f + 1/gm2 = r_s (1 + a2 a1) at the higher a1
 xcf nf fb cap_cmim w=36u l=36u ; 2.0 pf, 11 ohm at 7.25 ghz
 .ends input_stage

@@ -486,13 +486,13 @@ is tools/gmid.py). Each device line in circuits/ carries the table point that se
      - Current at tt
      - Table point (tt)
    * - M1
-     - 380 / 0.13
+     - 4 x 95 / 0.13
      - 5.7 mA
      - 15 uA/um, gm/ID 11.5, f_T 20 GHz, gamma 0.84
    * - M1C
-     - 200 / 0.13
+     - 100 / 0.13
      - 5.7 mA
-     - 28.5 uA/um, gm/ID 9.4
+     - 57 uA/um, gm/ID 7
    * - M2
      - 50 / 0.13
      - 1.0 mA
@@ -501,47 +501,63 @@ is tools/gmid.py). Each device line in circuits/ carries the table point that se
      - 100 / 0.25
      - 1.0 mA
      - 10 uA/um, gm/ID 12.1, V_DSsat 0.16 V
-   * - M3, M4
+   * - M3
+     - 4 x 40 / 0.13
+     - 3.0 mA
+     - 18.8 uA/um, gm/ID 10.7
+   * - M4
      - 160 / 0.13
      - 3.0 mA
      - 18.8 uA/um, gm/ID 10.7
    * - M5
-     - 150 / 0.13
-     - 2.0 mA
-     - 13.3 uA/um, gm/ID 11.9
+     - 190 / 0.13
+     - 2.5 mA
+     - 13.2 uA/um, gm/ID 11.9
    * - M6
-     - 200 / 0.25
-     - 2.0 mA
+     - 250 / 0.25
+     - 2.5 mA
      - 10 uA/um, gm/ID 12.1
 
-The resistors are R_F 203 ohm, R_L1 148 ohm and R_L2 140 ohm. The inductors are L_in 1.0 nH,
+The resistors are R_F 212 ohm, R_L1 154 ohm and R_L2 140 ohm at res_typ, with their
+contacts. The inductors are L_in 1.0 nH,
 L_d1 1.2 nH, L_pk 0.5 nH, L_d2 1.8 nH and L_out 1.2 nH, each with Q = 10 at 7.25 GHz.
 
 Every fingered device uses 5 um fingers, as do the replicas in the bias block. M1's current
 is set by a 20 um replica, so its ratio is 19. M1 is wider than the plan's 320 um, which
 costs 0.7 mA and buys about 0.15 dB of noise figure and 0.5 dB of gain.
 
+M1 and M3 are netlisted as four instances each, and their replicas as two. The kit's
+mismatch model draws one length error of 2 nm for each instance (1.5% of L at 0.13 um), so
+a single instance of 76 fingers would carry one draw for the whole array. The layout draws
+the instances side by side, and LVS merges them.
+
 Bias
 ----
 
-The reference is a beta multiplier of 50 uA per branch. Its two NMOS have equal W/L but
-different lengths (0.18 and 2 um), so their threshold difference sets most of the 0.15 V
-across the 3 kohm rppd (node vres). This holds the reference within -7% to +10% over the
+The reference is a beta multiplier of 50 uA per branch. Its two NMOS (20/0.18 and
+220/2 um) have equal W/L but different lengths, so their threshold difference sets most of
+the 0.15 V across the 3 kohm rppd (node vres). This holds the reference within -7% to +10% over the
 corners, where a constant-gm pair spread from -27% to +43%. A weak pull-up starts the
 multiplier while en is high and is turned off by the multiplier's own current.
 
-PMOS mirror units of 12.5 uA, each with a series PMOS switch, feed three replicas:
+PMOS mirror units of 5/0.5 um and 12.5 uA, each device behind a series PMOS switch, feed
+three replicas:
 
-* vb1 from a 20 um replica of M1 with a replica of its cascode. A small loop trims the
-  driving diode until the replica carries its share at M1's drain voltage, because M1's
-  drain follows vdd and a plain diode replica ran M1 22% high at ff, 1.32 V.
+* vb1 from a 20 um replica of M1 (drawn beside M1 in the input stage) with a 5 um replica of
+  its cascode at M1C's current density. A small loop trims the driving diode until the
+  replica carries its share at M1's drain voltage, because M1's drain follows vdd and a
+  plain diode replica ran M1 22% high at ff, 1.32 V. M1 runs 1.4 to 2.1% over its ratio of
+  19 at the five corners (row m1_replica).
 * vb3 from a 10 um diode replica of M3.
 * vbs from a 5 um replica of the follower sinks with its own footer and a level shift, so its
   drain sits near the sinks' 0.35 V.
 
 Each output reaches its node through a 4.2 kohm rppd and a cap_cmim to vss (6 pF on vb1,
 4.1 pF on vb3, 2 pF on vbs). A wake boost shorts the three resistors for about 85 ns after en
-rises at ss_cold (58 ns at ff_cold), set by an 82 kohm and 1 pF delay.
+rises at ss_cold (58 ns at ff_cold), set by an 82 kohm and 1 pF delay. An NMOS on enb empties
+the delay capacitor within a few nanoseconds whenever en is low, so the boost runs in full
+after a power-down of any length and after an en edge inside the boost (rewake bench, rows
+rewake_short and rewake_edge, 102 ns or less at every corner).
 
 The cascode gates of M1C and M4 take enh through a 217 ohm and 2 pF (1 pF for M4) filter.
 Without it the noise of the enable inverters reached the output through M1C, and the noise
@@ -551,8 +567,14 @@ Supply decoupling
 -----------------
 
 The decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with
-41 ohm of rppd in series, about 2.9 ohm and 103 pF in all. With the 1.1 nH of bond wire and
-paddle this resonates near 470 MHz with a Q of about 1.
+200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
+1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
+(vdd to die vss) 0.19 to 0.33 dB over the board-side ripple at its peak over the corners
+(row die_vdd_peak). A series-RC shunt behind an inductance always lifts the rail a little
+below sqrt(2) f0, by about 10 log(1 + Z0^2/R^2), so the project's 0 dB row is out of reach
+and listed in signoff/pending with its three attempts. The mixer's input port is referred to
+die vss: the supply gain of the psr bench (row supply_gain) is the voltage from rf_out to
+die vss over the board-side ripple, -32.2 dB or lower at every corner.
 
 Power-down leakage
 ------------------
@@ -806,11 +828,12 @@ Budgets as built
    * - M3, M4
      - 3.0 mA
    * - M5, M6
-     - 2.0 mA
+     - 2.5 mA
    * - bias
      - 1.1 mA
    * - total
-     - 13.3 mA, 16.0 mW at 1.2 V
+     - 13.9 mA, 16.6 mW at 1.2 V
 
-The buffer runs at 2 mA rather than the plan's 3 mA so that the power over mismatch (mean plus
-three sigma) stays below 18 mW.
+The buffer runs at 2.5 mA rather than the plan's 3 mA so that the power over mismatch (mean
+plus three sigma) stays below 18 mW: 17.80 mW over 60 samples at seed 7, with sigma(P) of
+0.40 mW (`signoff sim signoff/lna.toml power --corner tt --samples 60 --seed 7`).

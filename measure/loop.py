@@ -4,6 +4,7 @@ from .checks import complex_array, frequency_axis, same_length
 from .errors import InputError, LoopSignError, UndecidedError
 
 MAX_PHASE_STEP_DEG = 90.0
+RESOLVED_MAGNITUDE = 0.1
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -55,12 +56,19 @@ def _check_sign(magnitude, loop_gain):
         )
 
 
+def _wrap_deg(phase):
+    return (np.asarray(phase) + 180.0) % 360.0 - 180.0
+
+
 def phase_margin_deg(freq, T):
     """Least phase margin over the frequencies where |T| crosses 1.
 
-    The phase is unwrapped from the lowest frequency, starting in (-180, 180],
-    and each crossing is interpolated in log frequency. A loop that stays below
-    unity gain has a margin of 180 degrees.
+    The phase at each crossing is interpolated in log frequency between the two
+    points around it and taken modulo 360 degrees, so a loop whose phase has
+    turned through a whole circle at a notch is judged by where it points. The
+    phase must move 90 degrees or less between two points wherever |T| is
+    within 20 dB of unity. A loop that stays below unity gain has a margin of
+    180 degrees.
     """
     freq = frequency_axis(freq, min_size=2)
     loop_gain = complex_array("T", T, min_size=2)
@@ -75,22 +83,22 @@ def phase_margin_deg(freq, T):
         raise UndecidedError("|T| >= 1 over the whole sweep, no unity-gain crossing")
     _check_sign(magnitude, loop_gain)
 
-    angle = np.angle(loop_gain)
-    if angle[0] <= -np.pi:
-        angle[0] = np.pi
-    phase = np.degrees(np.unwrap(angle))
-    largest_step = float(np.max(np.abs(np.diff(phase))))
-    if largest_step > MAX_PHASE_STEP_DEG:
-        raise UndecidedError(
-            f"phase moves {largest_step:.0f} degrees between two points, "
-            "too coarse a sweep to unwrap"
-        )
+    phase = np.degrees(np.angle(loop_gain))
+    step = _wrap_deg(np.diff(phase))
+    near_unity = np.maximum(magnitude[:-1], magnitude[1:]) >= RESOLVED_MAGNITUDE
+    if np.any(near_unity):
+        largest_step = float(np.max(np.abs(step[near_unity])))
+        if largest_step > MAX_PHASE_STEP_DEG:
+            raise UndecidedError(
+                f"phase moves {largest_step:.0f} degrees between two points within 20 dB "
+                "of unity gain, too coarse a sweep to interpolate"
+            )
 
     gain_db = 20.0 * np.log10(magnitude)
     above = gain_db >= 0.0
     margins = []
     for index in np.flatnonzero(above[:-1] != above[1:]):
         fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
-        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-        margins.append(180.0 - abs(crossing_phase))
+        crossing_phase = _wrap_deg(phase[index] + fraction * step[index])
+        margins.append(180.0 - abs(float(crossing_phase)))
     return float(min(margins))

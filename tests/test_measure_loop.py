@@ -185,6 +185,44 @@ def test_negative_loop_gain_is_caught():
         phase_margin_deg(freq, loop_gain)
 
 
+def notched_loop_gain(phase_turn_deg):
+    # |T| rises to 20 dB, dips to -40 dB at a notch near x = 2, rises again and
+    # falls through 0 dB at x = 4.5 with a phase of -25 degrees plus the turn
+    x = np.linspace(0.0, 6.0, 601)
+    gain_db = np.interp(x, [0, 1, 1.8, 2, 2.2, 3, 6], [20, 20, -25, -40, -25, 20, -16])
+    turn = np.interp(x, [1.9, 2.1], [0.0, phase_turn_deg])
+    phase = -25.0 + turn
+    return 10.0**x, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("turn", [0.0, -360.0, 360.0, -170.0])
+def test_margin_is_taken_modulo_a_turn(turn):
+    # a notch far below unity may turn the phase by any amount; the crossing
+    # points at -25 + turn degrees, which is -25 for a whole turn
+    freq, loop_gain = notched_loop_gain(turn)
+    expected = 180.0 - abs((-25.0 + turn + 180.0) % 360.0 - 180.0)
+    assert phase_margin_deg(freq, loop_gain) == pytest.approx(expected, abs=1e-6)
+
+
+def test_notch_jump_far_below_unity_is_not_refused():
+    # 180 degrees at once between two points 40 dB down; the crossing then
+    # points at 160 degrees, 20 degrees from instability
+    x = np.linspace(0.0, 6.0, 61)
+    gain_db = np.interp(x, [0, 1, 2, 2.1, 3, 6], [20, 20, -40, -40, 20, -16])
+    phase = np.where(x < 2.05, -20.0, 160.0)
+    loop_gain = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+    assert phase_margin_deg(10.0**x, loop_gain) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_jump_near_unity_is_refused():
+    x = np.linspace(0.0, 6.0, 61)
+    gain_db = np.interp(x, [0, 6], [20, -20])
+    phase = np.where(x < 2.55, -20.0, -150.0)
+    loop_gain = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+    with pytest.raises(UndecidedError):
+        phase_margin_deg(10.0**x, loop_gain)
+
+
 def test_coarse_sweep_is_undecided():
     freq = np.logspace(3, 10, 4)
     loop_gain = 1e4 / ((1.0 + 1j * freq / 1e4) * (1.0 + 1j * freq / 1e5) * (1.0 + 1j * freq / 1e6))

@@ -21,9 +21,9 @@ DEVICES = {
     "xm2": ("nmos", 50, 0.13, 10),
     "xm2s": ("nmos", 100, 0.25, 20),
     "xm2f": ("nmos", 100, 0.13, 20),
-    "xrl1": ("rppd", 6, 3.3, 1),
+    "xrl1": ("rppd", 6, 7.0, 1),
     "xrcg": ("rppd", 1, 0.7, 1),
-    "xrf": ("rppd", 4, 3.0, 1),
+    "xrf": ("rppd", 2.5, 3.0, 1),
     "xccg": ("cmim", 36, 36, 1),
     "xcf": ("cmim", 36, 36, 1),
 }
@@ -239,7 +239,8 @@ def build():
     # right column: cascode gate filter and feedback resistor
     rf_x = column_right + 1.5
     rf_w, rf_l = DEVICES["xrf"][1:3]
-    cg_x = rf_x + rf_w + 2.0
+    # from r_f's centre, so its topmetal1 pad keeps its spacing whatever r_f's width
+    cg_x = rf_x + rf_w / 2 + 4.0
     cg_middle = cg_x + 0.6
     rcg_w, rcg_l = DEVICES["xrcg"][1:3]
     rcg_y = BUS + 2.0

@@ -71,4 +71,4 @@ The second run can follow the first in one control block with `alter Vi acmag = 
 | `v1`, `v2` | v(a) in run 1 and run 2 |
 | `i1`, `i2` | i(Vi) in run 1 and run 2, the ngspice branch current, positive into `b`, through Vi and out at `a` |
 
-Either end of the break may face the amplifier. T is the return ratio, so a negative-feedback loop has T real and positive at mid-band and a closed-loop response of 1/(1+T). `phase_margin_deg` raises `LoopSignError` when T has a negative real part both at the lowest frequency where abs(T) >= 1 and at the peak of abs(T). It raises `UndecidedError` when the phase moves more than 90 degrees between two points of the sweep.
+Either end of the break may face the amplifier. T is the return ratio, so a negative-feedback loop has T real and positive at mid-band and a closed-loop response of 1/(1+T). `phase_margin_deg` raises `LoopSignError` when T has a negative real part both at the lowest frequency where abs(T) >= 1 and at the peak of abs(T). It takes the phase at each crossing modulo 360 degrees, and raises `UndecidedError` when the phase moves more than 90 degrees between two points where abs(T) is within 20 dB of unity.
