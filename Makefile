@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = sp noise noise_terms psr wake rewake pd power loop startup bias iip3
+BENCHES = sp noise noise_terms psr wake rewake_short rewake_edge pd power loop startup bias iip3
 CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
 CROSSING_BENCHES = bias sp noise psr loop pd startup
 

@@ -167,12 +167,16 @@ def post_wake(run):
     print_figure("tail_error_db", abs(sparam.db20(late / settled)))
 
 
-def post_rewake(run):
+def post_rewake_short(run):
     alive(run)
-    settled = settled_amplitude(run)
-    for figure, name, event_s in (("short_settle_ns", "short.dat", REWAKE_SHORT_EVENT_S),
-                                  ("edge_settle_ns", "edge.dat", REWAKE_EDGE_EVENT_S)):
-        print_figure(figure, tone_settle(run, name, event_s, settled)[3] * 1e9)
+    settle_s = tone_settle(run, "short.dat", REWAKE_SHORT_EVENT_S, settled_amplitude(run))[3]
+    print_figure("settle_ns", settle_s * 1e9)
+
+
+def post_rewake_edge(run):
+    alive(run)
+    settle_s = tone_settle(run, "edge.dat", REWAKE_EDGE_EVENT_S, settled_amplitude(run))[3]
+    print_figure("settle_ns", settle_s * 1e9)
 
 
 def post_pd(run):

@@ -28,9 +28,11 @@ ac lin 1 7.25e9 7.25e9
 let gain_ac = v(rf_out) - v(vss)
 wrdata ac.dat gain_ac
 
-* power-down at t = 0 from the pwl, enable at 20 ns
+* power-down at t = 0 from the pwl, enable at 20 ns; the record reaches the 200 ns limit
+* plus the 60 ns that settle_time holds, and a 6 ps step (23 points a period) reads the
+* tone 0.05 db low
 save v(rf_out) v(vss) v(en) v(xdut.xmacro.vb1) v(xdut.xmacro.xcore.vb3) v(xdut.xmacro.xcore.vbs) v(xdut.xmacro.xcore.enh)
-tran 3p 400n 0 3p
+tran 6p 300n 0 6p
 let out = v(rf_out) - v(vss)
 let vb1 = v(xdut.xmacro.vb1) - v(vss)
 let vb3 = v(xdut.xmacro.xcore.vb3) - v(vss)

@@ -11,9 +11,14 @@ between them is driven from node a. The follower M5 drives the 50-ohm input of t
 through C_out, with L_out from rf_out to vss. A bias block makes every gate bias, filters it,
 and switches the amplifier to leakage when en is low.
 
-Every figure in this document comes from the schematic (no layout exists yet), from
-`signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the benches in benches/, unless
-it is named as a hand estimate.
+The core, lna_core, is drawn and passes DRC and LVS (see Layout). Figures come from
+`signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the benches in benches/ unless
+they are named as hand estimates. The benches that instantiate lna simulate the extracted
+core, whose wiring is extracted as capacitance only. The noise_terms and bias benches hold the
+blocks one by one and stay on the schematic. The figures in Bias, Supply decoupling,
+Power-down leakage and Budgets as built come from runs on the schematic with the wire-load
+estimates that the drawn core has replaced, and they have not been repeated on the extracted
+core.
 
 Hierarchy
 ---------
@@ -32,7 +37,7 @@ Hierarchy
      - lna_core and the five inductor models, feedback end fb left as a port
    * - lna_core
      - circuits/lna_core.sp
-     - the core that will be drawn: the blocks below, C_in and wire-load estimates
+     - the drawn core: the blocks below and C_in
    * - input_stage
      - circuits/input_stage.sp
      - M1, M1C, follower M2 with its sink and footer, R_F and C_F, R_L1
@@ -94,7 +99,7 @@ is (v_x - v_f)/R_F' with v_f = -a2 A1 v_x, so the input resistance at mid-band i
 
 in parallel with the input capacitance (Cgs1, the Miller part of Cgd1, C_F's share, pad and
 wiring), which L_in resonates. The match condition R_in = R_S gives
-R_F' = R_S (1 + a2 A1).
+R_F' = R_S (1 + a2 A1). With R_F' of 431 ohm at tt (below), the match asks for a2 A1 of 7.6.
 
 The stage's gain from the gate is -A1 = -gm1 Z_a. With the source matched, v_x is half of the
 source voltage, so the transducer gain of the whole amplifier is S21 = v_out / v_x.
@@ -146,9 +151,9 @@ node a. Neither has a hand value here.
 
 The hand values use the operating point that the noise_terms bench prints in its log at tt
 (`signoff sim signoff/lna.toml noise_terms --corner tt --samples 0`, on the schematic). There
-gm1 is 67.0 mS, R_F is 211.9 ohm (the kit's rppd with its end resistance) and 1/gm2 is
-92.3 ohm, so R_F' is 304 ohm. R_L1 is 154.4 ohm, and S_id is 1.52e-22 A^2/Hz for M2 and
-1.75e-22 A^2/Hz for its sink. The inductor model gives L_in an r of 4.56 ohm. The bench values
+gm1 is 67.0 mS, R_F is 338.5 ohm (the kit's rppd with its end resistance) and 1/gm2 is
+92.3 ohm, so R_F' is 431 ohm. R_L1 is 314.4 ohm, and S_id is 1.52e-22 A^2/Hz for M2 and
+1.75e-22 A^2/Hz for its sink. The inductor model gives L_in an r of 3.78 ohm. The bench values
 are the 7.25 GHz column of the tt table in the next section.
 
 .. list-table::
@@ -158,40 +163,41 @@ are the 7.25 GHz column of the tt table in the next section.
      - Hand, tt
      - Bench, tt, 7.25 GHz
    * - M1 channel (idid)
-     - 0.262
-     - 0.322
+     - 0.240
+     - 0.313
    * - R_F
-     - 0.118
-     - 0.137
-   * - M2, sink and footer
      - 0.094
-     - 0.091
+     - 0.104
+   * - M2, sink and footer
+     - 0.047
+     - 0.046
    * - R_L1
-     - 0.041
-     - 0.113
+     - 0.018
+     - 0.047
    * - L_in loss
-     - 0.114
-     - 0.141
+     - 0.137
+     - 0.173
 
-M2 and its sink agree with the hand value to 3%, and the sink adds a little more than M2
-itself. The terms at the gate (M1, R_F and L_in) read 15 to 25% above their hand values. R_L1
-reads 2.8 times its hand value and rises from 0.093 at 6.0 GHz to 0.154 at 8.5 GHz, so the
-terms at node a are taken from the bench and not from the equations.
+M2 and its sink agree with the hand value to 2%, and the sink adds a little more than M2
+itself. The terms at the gate read above their hand values, R_F by 10%, L_in by 26% and M1 by
+30%. R_L1 reads 2.6 times its hand value and is 0.050, 0.047 and 0.058 at 6.0, 7.25 and
+8.5 GHz, so the terms at node a are taken from the bench and not from the equations.
 
 Channel noise and the feedback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The feedback removes none of M1's channel noise. With the loop closed the channel term is 1.60
-to 1.75 times the open-loop value at equal gm1, where the equation predicts (1 + R_S/R_F')^2,
-which is 1.32 to 1.40. The bench lies 22 to 25% above the equation at every corner, about the
-excess that R_F and L_in show at the gate.
+The feedback removes none of M1's channel noise. With the loop closed the channel term is 1.58
+to 1.66 times the open-loop value at equal gm1, where the equation predicts (1 + R_S/R_F')^2,
+which is 1.22 to 1.28. The bench lies 29 to 31% above the equation at every corner, a little
+more than the excess of L_in's loss at the gate.
 
-The closed-loop value is the idid term of the four M1 instances at 7.25 GHz. The open-loop value
-is S_id (1 - c^2) / (4 k T0 gm1^2 R_S), which is gamma/(gm1 R_S) for the idid part, scaled by
-T/T0. Its gm1 and S_id are the sums of gm and sid over the four instances at the bench's
-operating point, and c is the cigid of the first instance (the four are alike). The equation value is the open-loop value times (1 + R_S/R_F')^2, with
-R_F from the r_dc of the rppd and gm2 from the same operating point. The columns are the figures
-m1_channel_closed, m1_channel_open and m1_channel_equation of
+The closed-loop value is the idid term of the four M1 instances at 7.25 GHz. The open-loop
+value is S_id (1 - c^2) / (4 k T0 gm1^2 R_S), which is gamma/(gm1 R_S) for the idid part,
+scaled by T/T0. Its gm1 and S_id are the sums of gm and sid over the four instances at the
+bench's operating point, and c is the cigid of the first instance (the four are alike). The
+equation value is the open-loop value times (1 + R_S/R_F')^2, with R_F from the r_dc of the
+rppd and gm2 from the same operating point. The columns are the figures m1_channel_closed,
+m1_channel_open and m1_channel_equation of
 `signoff sim signoff/lna.toml noise_terms --corner CORNER --samples 0`, on the schematic.
 
 .. list-table::
@@ -207,44 +213,44 @@ m1_channel_closed, m1_channel_open and m1_channel_equation of
      - Closed / equation
    * - tt
      - 67.0
-     - 304
-     - 0.322
+     - 431
+     - 0.313
      - 0.193
-     - 0.262
-     - 1.67
-     - 1.23
+     - 0.240
+     - 1.62
+     - 1.30
    * - ss_cold
      - 68.7
-     - 330
-     - 0.262
+     - 468
+     - 0.252
      - 0.159
-     - 0.211
-     - 1.64
-     - 1.24
+     - 0.195
+     - 1.58
+     - 1.29
    * - ss_hot
      - 61.1
-     - 341
-     - 0.414
+     - 480
+     - 0.413
      - 0.259
-     - 0.340
+     - 0.316
      - 1.60
-     - 1.22
+     - 1.31
    * - ff_cold
      - 73.0
-     - 271
-     - 0.263
+     - 386
+     - 0.248
      - 0.150
-     - 0.211
-     - 1.75
-     - 1.25
+     - 0.192
+     - 1.65
+     - 1.29
    * - ff_hot
      - 65.0
-     - 280
-     - 0.414
+     - 395
+     - 0.404
      - 0.244
-     - 0.339
-     - 1.70
-     - 1.22
+     - 0.309
+     - 1.66
+     - 1.31
 
 Noise contributors
 ------------------
@@ -255,8 +261,15 @@ by circuit element and gives each group its share of the output noise power time
 groups add up to F - 1. M1 holds the four instances, and the rows below it are its parts (other
 is its flicker, junction and gate leakage noise). M2 includes its sink and footer, and L_in loss
 is the series resistor inside the inductor model. The buffer holds M5, M6, its footer and C_out,
-and the bias block holds every device of xbias. The rest is mostly the loss of L_d1 (0.032 of
-0.048 at tt and 7.25 GHz).
+and the bias block holds every device of xbias. The rest is mostly the loss of L_d1 (0.027 of
+0.038 at tt and 7.25 GHz).
+
+The bench holds the core's blocks one by one as schematics, with C_in but without the wiring
+of the drawn core, so that every term keeps its schematic name. Its figures are therefore those
+of the schematic. The noise bench, which simulates the extracted core, gives a noise figure
+0.08 to 0.12 dB lower at 6.0 GHz and 0.40 to 0.66 dB higher at 8.5 GHz over the five corners.
+The difference is the core's wiring capacitance, on which the input network is centred. No
+contributor split was run on the extracted core.
 
 At tt, from `signoff sim signoff/lna.toml noise_terms --corner tt --samples 0`, on the
 schematic:
@@ -269,80 +282,84 @@ schematic:
      - 7.25 GHz
      - 8.5 GHz
    * - M1
-     - 0.486
-     - 0.416
-     - 0.454
+     - 0.631
+     - 0.422
+     - 0.376
    * - M1, channel (idid)
-     - 0.363
-     - 0.322
-     - 0.365
+     - 0.461
+     - 0.313
+     - 0.289
    * - M1, induced gate (igig)
-     - 0.105
-     - 0.081
-     - 0.078
+     - 0.144
+     - 0.091
+     - 0.072
    * - M1, gate resistance
-     - 0.017
-     - 0.013
-     - 0.011
+     - 0.025
+     - 0.018
+     - 0.014
    * - M1, other
      - 0.001
      - 0.001
      - 0.001
    * - M1C
-     - 0.116
-     - 0.163
-     - 0.224
+     - 0.118
+     - 0.156
+     - 0.208
    * - M2, sink and footer
-     - 0.080
-     - 0.091
-     - 0.105
+     - 0.039
+     - 0.046
+     - 0.056
    * - R_F
-     - 0.142
-     - 0.137
-     - 0.131
+     - 0.107
+     - 0.104
+     - 0.100
    * - R_L1
-     - 0.093
-     - 0.113
-     - 0.154
-   * - L_in loss
-     - 0.225
-     - 0.141
-     - 0.098
-   * - M3
-     - 0.206
-     - 0.143
-     - 0.106
-   * - M4
-     - 0.025
-     - 0.027
-     - 0.032
-   * - R_L2
      - 0.050
-     - 0.029
-     - 0.019
+     - 0.047
+     - 0.058
+   * - L_in loss
+     - 0.280
+     - 0.173
+     - 0.119
+   * - M3
+     - 0.149
+     - 0.079
+     - 0.047
+   * - M4
+     - 0.015
+     - 0.013
+     - 0.014
+   * - R_L2
+     - 0.033
+     - 0.013
+     - 0.006
    * - buffer
-     - 0.035
-     - 0.030
-     - 0.037
+     - 0.023
+     - 0.014
+     - 0.013
    * - bias block
-     - 0.008
+     - 0.012
+     - 0.007
      - 0.005
-     - 0.004
    * - rest
-     - 0.065
-     - 0.048
-     - 0.048
+     - 0.063
+     - 0.038
+     - 0.035
    * - F - 1
-     - 1.531
-     - 1.344
-     - 1.413
+     - 1.519
+     - 1.113
+     - 1.036
    * - NF (dB)
-     - 4.03
-     - 3.70
-     - 3.83
+     - 4.01
+     - 3.25
+     - 3.09
 
-ss_hot has the largest noise figure of the five corners, 4.79 dB at 6.0 GHz from
-`signoff sim signoff/lna.toml noise --samples 0` (ff_hot follows with 4.78 dB). At ss_hot, from
+On the extracted core the noise bench gives 3.91 dB at 6.0 GHz and 3.59 dB at 8.5 GHz at tt
+(`signoff sim signoff/lna.toml noise --samples 0`).
+
+ss_hot has the largest noise figure of the five corners on the extracted core, 4.68 dB at
+6.0 GHz and 4.38 dB at 8.5 GHz from `signoff sim signoff/lna.toml noise --samples 0`, and
+ff_hot follows with 4.63 dB at 6.0 GHz. At ss_hot, from
 `signoff sim signoff/lna.toml noise_terms --corner ss_hot --samples 0`, on the schematic:
 
 .. list-table::
@@ -353,124 +370,125 @@ ss_hot has the largest noise figure of the five corners, 4.79 dB at 6.0 GHz from
      - 7.25 GHz
      - 8.5 GHz
    * - M1
-     - 0.622
-     - 0.525
-     - 0.566
+     - 0.815
+     - 0.544
+     - 0.477
    * - M1, channel (idid)
-     - 0.475
-     - 0.414
-     - 0.463
+     - 0.611
+     - 0.413
+     - 0.375
    * - M1, induced gate (igig)
-     - 0.126
-     - 0.095
-     - 0.090
+     - 0.173
+     - 0.110
+     - 0.085
    * - M1, gate resistance
-     - 0.020
-     - 0.015
-     - 0.012
+     - 0.029
+     - 0.021
+     - 0.016
    * - M1, other
-     - 0.001
+     - 0.002
      - 0.001
      - 0.001
    * - M1C
-     - 0.174
-     - 0.244
-     - 0.337
+     - 0.179
+     - 0.235
+     - 0.312
    * - M2, sink and footer
-     - 0.086
-     - 0.100
-     - 0.118
+     - 0.043
+     - 0.052
+     - 0.064
    * - R_F
-     - 0.150
-     - 0.144
-     - 0.138
-   * - R_L1
-     - 0.128
-     - 0.153
-     - 0.207
-   * - L_in loss
-     - 0.260
-     - 0.165
      - 0.115
+     - 0.111
+     - 0.107
+   * - R_L1
+     - 0.069
+     - 0.065
+     - 0.079
+   * - L_in loss
+     - 0.323
+     - 0.202
+     - 0.139
    * - M3
-     - 0.299
-     - 0.196
-     - 0.138
+     - 0.236
+     - 0.116
+     - 0.064
    * - M4
-     - 0.048
-     - 0.050
-     - 0.057
-   * - R_L2
-     - 0.081
-     - 0.045
      - 0.031
+     - 0.025
+     - 0.026
+   * - R_L2
+     - 0.058
+     - 0.022
+     - 0.010
    * - buffer
-     - 0.060
-     - 0.047
-     - 0.057
+     - 0.043
+     - 0.022
+     - 0.020
    * - bias block
-     - 0.008
+     - 0.011
+     - 0.007
      - 0.005
-     - 0.004
    * - rest
-     - 0.099
-     - 0.071
-     - 0.070
+     - 0.097
+     - 0.057
+     - 0.050
    * - F - 1
-     - 2.015
-     - 1.746
-     - 1.838
+     - 2.019
+     - 1.457
+     - 1.352
    * - NF (dB)
-     - 4.79
-     - 4.39
-     - 4.53
+     - 4.80
+     - 3.90
+     - 3.71
 
-M1 holds 30 to 33% of F - 1 at every corner and frequency, and 73 to 84% of that is its idid
-part. The terms of M1C, R_L1 and M2 grow across the band while those of L_in, M3 and R_L2
-fall. The noise figure is greatest at 6.0 GHz, where L_in's loss and M3 follow M1. The
-figures nf_center_db and the three largest terms at 7.25 GHz at each corner come from
-`signoff sim signoff/lna.toml noise_terms --corner CORNER --samples 0`, and the last column
-from the noise bench, all on the schematic:
+M1 holds 35 to 43% of F - 1 at every corner and frequency, and 72 to 80% of that is its idid
+part. The terms of M1C and M2 grow across the band while those of M1, L_in, M3 and R_L2 fall,
+and R_L1 is least at 7.25 GHz. The noise figure is greatest at 6.0 GHz, where L_in's loss
+comes second to M1 at every corner. The figures nf_center_db and the three largest terms at
+7.25 GHz at each corner come from
+`signoff sim signoff/lna.toml noise_terms --corner CORNER --samples 0`, on the schematic, and
+the last column from `signoff sim signoff/lna.toml noise --samples 0`, on the extracted core:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - NF, 7.25 GHz (dB)
+     - NF, 7.25 GHz, schematic (dB)
      - Largest
      - Second
      - Third
-     - NF, greatest in band (dB)
+     - NF, greatest in band, extracted (dB)
    * - tt
-     - 3.70
-     - M1, 0.416
-     - M1C, 0.163
-     - M3, 0.143
-     - 4.03
+     - 3.25
+     - M1, 0.422
+     - L_in loss, 0.173
+     - M1C, 0.156
+     - 3.91
    * - ss_cold
-     - 3.13
-     - M1, 0.325
-     - M1C, 0.136
-     - L_in loss, 0.117
-     - 3.42
+     - 2.74
+     - M1, 0.328
+     - L_in loss, 0.143
+     - M1C, 0.131
+     - 3.32
    * - ss_hot
-     - 4.39
-     - M1, 0.525
-     - M1C, 0.244
-     - M3, 0.196
-     - 4.79
+     - 3.90
+     - M1, 0.544
+     - M1C, 0.235
+     - L_in loss, 0.202
+     - 4.68
    * - ff_cold
-     - 3.21
-     - M1, 0.339
-     - R_F, 0.131
-     - L_in loss, 0.123
-     - 3.49
+     - 2.77
+     - M1, 0.335
+     - L_in loss, 0.150
+     - M1C, 0.112
+     - 3.36
    * - ff_hot
-     - 4.41
-     - M1, 0.547
-     - M3, 0.205
-     - M1C, 0.200
-     - 4.78
+     - 3.87
+     - M1, 0.556
+     - L_in loss, 0.213
+     - M1C, 0.192
+     - 4.63
 
 Sizing
 ------
@@ -518,9 +536,60 @@ is tools/gmid.py). Each device line in circuits/ carries the table point that se
      - 2.5 mA
      - 10 uA/um, gm/ID 12.1
 
-The resistors are R_F 212 ohm, R_L1 154 ohm and R_L2 140 ohm at res_typ, with their
-contacts. The inductors are L_in 1.0 nH,
-L_d1 1.2 nH, L_pk 0.5 nH, L_d2 1.8 nH and L_out 1.2 nH, each with Q = 10 at 7.25 GHz.
+The load and feedback resistors are rppd, and R_F and R_L1 are sized for the extracted core.
+The values are the kit model's at res_typ and 27 C with the end resistance. For R_F and R_L1
+they are the r_dc that the noise_terms bench prints at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Instance
+     - W / L (um)
+     - Value at tt (ohm)
+   * - R_F
+     - xinput.xrf
+     - 2.5 / 3.0
+     - 338.5
+   * - R_L1
+     - xinput.xrl1
+     - 6 / 7.0
+     - 314.4
+   * - R_L2
+     - xgain.xrl2
+     - 6 / 3.1
+     - 145.7
+
+The inductors are not drawn. lna adds them outside the core as an L with a series R for
+Q = 10 at 7.25 GHz (circuits/inductor.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - Between
+     - L (nH)
+     - Series R (ohm)
+   * - L_in
+     - x, vb1
+     - 0.83
+     - 3.78
+   * - L_d1
+     - a, vdd
+     - 1.2
+     - 5.47
+   * - L_pk
+     - pk1, pk2
+     - 0.5
+     - 2.28
+   * - L_d2
+     - b, vdd
+     - 1.8
+     - 8.20
+   * - L_out
+     - rf_out, vss
+     - 1.2
+     - 5.47
 
 Every fingered device uses 5 um fingers, as do the replicas in the bias block. M1's current
 is set by a 20 um replica, so its ratio is 19. M1 is wider than the plan's 320 um, which
@@ -556,8 +625,8 @@ Each output reaches its node through a 4.2 kohm rppd and a cap_cmim to vss (6 pF
 4.1 pF on vb3, 2 pF on vbs). A wake boost shorts the three resistors for about 85 ns after en
 rises at ss_cold (58 ns at ff_cold), set by an 82 kohm and 1 pF delay. An NMOS on enb empties
 the delay capacitor within a few nanoseconds whenever en is low, so the boost runs in full
-after a power-down of any length and after an en edge inside the boost (rewake bench, rows
-rewake_short and rewake_edge, 102 ns or less at every corner).
+after a power-down of any length and after an en edge inside the boost (benches and rows
+rewake_short and rewake_edge).
 
 The cascode gates of M1C and M4 take enh through a 217 ohm and 2 pF (1 pF for M4) filter.
 Without it the noise of the enable inverters reached the output through M1C, and the noise
@@ -691,10 +760,10 @@ A split device is represented by its first instance.
    * - ``xinput.xm2s``
      - M2 sink
      - 363
-     - 231
+     - 230
      - 226
      - 500
-     - 497
+     - 496
    * - ``xgain.xm3_1``
      - M3
      - 389
@@ -765,6 +834,13 @@ A split device is represented by its first instance.
      - 375
      - 708
      - 705
+   * - ``xinput.xm1c``
+     - M1C
+     - 463
+     - 529
+     - 476
+     - 445
+     - 387
    * - ``xbuffer.xm5``
      - M5
      - 458
@@ -772,20 +848,13 @@ A split device is represented by its first instance.
      - 453
      - 458
      - 387
-   * - ``xinput.xm1c``
-     - M1C
-     - 463
-     - 530
-     - 476
-     - 446
-     - 387
    * - ``xinput.xm2``
      - M2
      - 481
-     - 544
+     - 545
      - 479
-     - 476
-     - 409
+     - 477
+     - 410
    * - ``xbias.xmp1``
      - reference mirror
      - 611
@@ -837,3 +906,240 @@ Budgets as built
 The buffer runs at 2.5 mA rather than the plan's 3 mA so that the power over mismatch (mean
 plus three sigma) stays below 18 mW: 17.80 mW over 60 samples at seed 7, with sigma(P) of
 0.40 mW (`signoff sim signoff/lna.toml power --corner tt --samples 60 --seed 7`).
+
+Layout
+------
+
+lna_core is drawn by tools/layout/lna_core.py, which `make layout` runs to write
+build/gds/lna_core.gds. The script places the cells of the five blocks, each built by its own
+script in tools/layout/ from the kit's pcells, adds C_in and wires them. The inductors are not
+part of the core. The image below (doc/img/lna_core_layout.png) is rendered from the GDS by
+tools/layout/render.py.
+
+.. image:: img/lna_core_layout.png
+   :width: 100%
+
+Floorplan
+~~~~~~~~~
+
+The signal row is placed along the top edge. C_in sits at the left, followed by the input
+stage, the gain stage and the buffer, 7 um apart, so that a and b pass straight from one block
+to the next. The bias block is placed below the three blocks of the signal row, and the decap
+strip fills the bottom of the core over its whole width.
+
+The decap strip is also the supply spine. vdd (TopMetal1) and vss (Metal5) enter along its
+lower edge and run across its upper edge. From there vdd rises on TopMetal1 straps at both
+sides to a rail over the signal row, and vss rises at both sides to a Metal3 band between the
+bias block and the signal row. Each block of the signal row reaches that band through Metal3
+fingers from its own vss bus.
+
+The six bias lines (enh, vbs, gate1, replica1, vb3 and vb1) cross a 30 um channel between the
+bias block and the signal row on Metal4 tracks, 2.5 um wide at a 3.5 um pitch. Metal5 stubs
+join each track to the bias block below and to the blocks above. The tracks are ordered so
+that no stub rising from the bias block crosses one falling from the signal row. vb1 also
+leaves the core at the left edge on its track, for L_in.
+
+The core measures 582.80 x 485.31 um, or 2.83e5 um2 (figure lna_core.area_um2 of
+`signoff run signoff/lna_core.toml`). The decap strip, 582.80 x 177.24 um, sets the width.
+The bias block is 232.2 um wide and the signal row ends 300 um from the left edge, so a field
+of about 270 x 285 um to their right, over a quarter of the core, holds nothing but supply
+wiring.
+
+Ports
+~~~~~
+
+Positions are along the named edge, from the lower left corner of the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Position (um)
+     - Outside the core
+   * - rf_in
+     - TopMetal1
+     - left
+     - 419.56 to 439.56
+     - RF input, to x through C_in
+   * - x
+     - Metal3
+     - left
+     - 398.86 to 406.46
+     - L_in, and fb in lna
+   * - fb
+     - Metal5
+     - left
+     - 453.11 to 461.11
+     - x in lna, loop break in the loop bench
+   * - vb1
+     - Metal4
+     - left
+     - 368.76 to 371.26
+     - L_in
+   * - en
+     - Metal3
+     - left
+     - 202.34 to 204.34
+     - enable
+   * - a
+     - Metal3
+     - top
+     - 142.20 to 146.20
+     - L_d1
+   * - pk1
+     - Metal3
+     - top
+     - 185.02 to 193.02
+     - L_pk
+   * - pk2
+     - Metal3
+     - top
+     - 202.23 to 210.23
+     - L_pk
+   * - b
+     - Metal3
+     - top
+     - 224.77 to 228.77
+     - L_d2
+   * - rf_out
+     - Metal5
+     - right
+     - 406.76 to 412.76
+     - L_out and the mixer
+   * - vdd
+     - TopMetal1
+     - bottom, right
+     - 0 to 582.80 (bottom), 180.24 to 483.31 (right)
+     - supply
+   * - vss
+     - Metal5, Metal3
+     - bottom, left, right
+     - 0 to 582.80 (bottom, Metal5), 180.24 to 367.76 (left, Metal5), 181.44 to 367.76
+       (right, Metal3)
+     - ground
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The extraction of the same run gives 5.0 pF of wiring capacitance in all (figure
+lna_core.wiring_fF) and no wire resistance, because the core is extracted for capacitance
+only. The table gives the capacitance of the signal-path nodes to every other net in the
+extracted netlist of that run, the wiring inside the blocks included. The estimates are the
+wire loads that the schematic core carried before it was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted (fF)
+     - Estimate (fF)
+   * - x
+     - 92
+     - 25
+   * - a
+     - 61
+     - 30
+   * - b
+     - 64
+     - 25
+   * - vb1
+     - 73
+     - 10
+   * - pk1
+     - 42
+     - 15
+   * - pk2
+     - 41
+     - 15
+   * - fb
+     - 34
+     - 10
+   * - rf_in
+     - 11
+     - 30
+   * - rf_out
+     - 40
+     - 25
+
+Of the 92 fF on x, 70 fF is to vss. The input network (R_F, R_L1 and L_in) is sized for the
+extracted values.
+
+Matching
+~~~~~~~~
+
+M1's four instances and the two halves of its replica xm1r lie in one row at the same 5 um
+fingers and pitch, with a two-finger dummy at each end. M1's gate is joined by a poly bar with
+a Metal1 and a Metal2 bar at both ends of every finger, and x enters both Metal2 bars through
+a Metal3 column at the left end of the row.
+
+The 88 PMOS mirror units of the bias block (xmp1 to xmp6, 5/0.5 um each) are single fingers
+in one row, placed symmetrically about its centre with a dummy at each end. Each device's
+units are spread evenly over each half. xmp3 and xmp5 have an odd number of units (25 and 15),
+and their odd units take the two centre places. The reference pair xmn1 and xmn2 is placed
+side by side in the same orientation.
+
+M1's gate resistance, seen from x, is a hand estimate from the drawn geometry and the kit's
+sheet values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Resistance (ohm)
+   * - poly fingers, contacted at both ends
+     - 0.30
+   * - poly leads from the fingers to the bars
+     - 0.15
+   * - contacts (152)
+     - 0.10
+   * - Metal2 bars, fed from the left end
+     - 0.62
+   * - vias and Metal3 column
+     - 0.1
+   * - total
+     - 1.3
+
+With the worst sheet values of the process specification the total is 1.5 ohm, small against
+the 50-ohm source. The extraction holds no resistance, so this resistance is in no simulation.
+The row M1, gate resistance of the noise tables is the kit model's own gate resistance term.
+
+Guard ring and substrate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input stage is enclosed by a p+ guard ring 1 um wide, contacted on Metal1 and Metal2 along
+its length and joined to the stage's Metal3 vss bus, and a p tap runs beside the follower
+column. The gain stage has the same ring. The buffer has p taps above and below its transistor
+stack, each row of the bias block has its own tap strip (p to vss in the NMOS rows, n to vdd in
+the PMOS rows), and the decap strip has a p tap across its width. vss forms a mesh of the
+Metal5 spine over the decap strip, the side straps, the Metal3 band under the channel and the
+Metal3 fingers that join each block's bus to it.
+
+Checks
+~~~~~~
+
+`signoff run signoff/lna_core.toml` checks the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation in the kit's deck (density rules are not run on this cell, antenna rules
+       are not run)
+   * - LVS
+     - 142 devices and 12 ports match the schematic
+   * - extraction
+     - capacitance only, 5.0 pF of wiring
+   * - s21
+     - 15.49 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
+       at the five corners, without mismatch
+   * - planted fault
+     - xcin_plate_via_missing caught by LVS
+
+The planted fault, tests/faults/xcin_plate_via_missing.patch, leaves out the via stack between
+the Metal3 wire of x and the Metal5 bottom plate of C_in. The plate then floats and rf_in no
+longer reaches x. The faults check applies it to a copy of the project, rebuilds the core and
+finds it in LVS, where port x lacks one cap_cmim bottom plate.

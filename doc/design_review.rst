@@ -94,17 +94,22 @@ the schematic.
    * - R3
      - Wire-load estimates doubled, ss_cold at 8.5 GHz: S11 -7.76 dB.
      - high
-     - Not fixed on the schematic. With the loads doubled a smaller L_in gives the match at
-       the cost of its shunt loss (0.8 nH: S11 -9.8 dB, NF 5.1 dB at ff_hot). L_in is a
-       model outside the core, so it is set on the extracted netlist.
-     - sp and noise at every corner with the loads doubled (doc/design_notes.rst), listed in
-       signoff/pending as doubled_wire_loads.
+     - On the extracted core (x carries 92 fF against the 25 fF estimate) S11 first reached
+       -7.64 dB and NF 5.21 dB at ss_hot. The stage-1 load R_L1 went from 154 to 310 ohm and
+       R_F from 212 to 340 ohm, which raises the loop gain and holds R_in, and L_in went from
+       1.0 to 0.83 nH. S11 is -8.99 dB or lower at every corner, against the aim of -10 dB.
+     - sp at every corner on the extracted core (row s11); the trade of L_in against noise is
+       in doc/design_notes.rst, and the aim is listed in signoff/pending.
    * - R4
      - ff_hot at 6 GHz: NF 4.70 dB, and the hand budget held a third of the simulated F - 1.
      - high
-     - The contributor table of doc/design.rst comes from the noise_terms bench. NF is
-       4.76 dB at ff_hot with the loads doubled, against an aim of 4.4 dB.
-     - noise at every corner (rows nf and nf_stretch), noise_terms at every corner.
+     - The contributor table of doc/design.rst comes from the noise_terms bench, beside the
+       equation of each term. With the higher loop gain of R3, NF is 4.68 dB or lower on the
+       extracted core at every corner, against the aim of 4.4 dB. The feedback raises M1's
+       channel term to about 1.6 times the open-loop value at equal gm; it buys the match,
+       not a cancellation.
+     - noise at every corner on the extracted core (rows nf and nf_stretch), noise_terms at
+       every corner on the schematic blocks.
    * - R5
      - tt: die vdd peaks +2.7 dB over the board ripple at 355 MHz, with 3 ohm of damping in
        series with 103 pF.
@@ -145,5 +150,5 @@ the schematic.
        power-down. Two records hold the 200 ns at every corner: a 30 ns power-down, and an
        edge that falls 40 ns into a wake-up and rises 20 ns later. Both take about 72 ns at
        tt.
-     - rewake at every corner (rows rewake_short and rewake_edge), and the two records in
+     - rewake_short and rewake_edge at every corner (rows of the same names), and the records in
        tests/test_post.py.

@@ -125,7 +125,7 @@ def write_rewake_run(folder, short_on_s, edge_on_s):
     """Both rewake records, each with the tone back at full amplitude from the given time."""
     gain = 6.0
     settled = gain * post.WAKE_EMF_V
-    for name, end, on in (("short.dat", 350e-9, short_on_s), ("edge.dat", 380e-9, edge_on_s)):
+    for name, end, on in (("short.dat", 320e-9, short_on_s), ("edge.dat", 350e-9, edge_on_s)):
         t = np.arange(0.0, end, 1.0 / (7.25e9 * 100))
         write_tone(folder / name, t, np.where(t < on, 0.0, settled))
     (folder / "ac.dat").write_text(" frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % gain)
@@ -135,18 +135,21 @@ def write_rewake_run(folder, short_on_s, edge_on_s):
 @pytest.mark.parametrize("short_on, edge_on", [(120e-9, 180e-9), (180e-9, 120e-9)])
 def test_rewake_times_each_record_from_its_last_edge(tmp_path, capsys, short_on, edge_on):
     write_rewake_run(tmp_path, short_on, edge_on)
-    post.post_rewake(tmp_path)
-    found = figures(capsys.readouterr().out)
+    post.post_rewake_short(tmp_path)
+    short = figures(capsys.readouterr().out)["settle_ns"]
+    post.post_rewake_edge(tmp_path)
+    edge = figures(capsys.readouterr().out)["settle_ns"]
     # the envelope is sampled at period centres, so an entry reads up to one period late
-    assert found["short_settle_ns"] == pytest.approx((short_on - post.REWAKE_SHORT_EVENT_S) * 1e9, abs=0.3)
-    assert found["edge_settle_ns"] == pytest.approx((edge_on - post.REWAKE_EDGE_EVENT_S) * 1e9, abs=0.3)
+    assert short == pytest.approx((short_on - post.REWAKE_SHORT_EVENT_S) * 1e9, abs=0.3)
+    assert edge == pytest.approx((edge_on - post.REWAKE_EDGE_EVENT_S) * 1e9, abs=0.3)
 
 
-def test_rewake_refuses_a_missing_record(tmp_path):
+@pytest.mark.parametrize("post_function, record", [("post_rewake_short", "short.dat"), ("post_rewake_edge", "edge.dat")])
+def test_rewake_refuses_a_missing_record(tmp_path, post_function, record):
     write_rewake_run(tmp_path, 120e-9, 180e-9)
-    (tmp_path / "edge.dat").unlink()
+    (tmp_path / record).unlink()
     with pytest.raises(InputError):
-        post.post_rewake(tmp_path)
+        getattr(post, post_function)(tmp_path)
 
 
 def write_bias_run(folder, im1, headroom):

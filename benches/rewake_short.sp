@@ -1,14 +1,12 @@
-wake-up after a short power-down and after an enable edge inside the wake boost
+wake-up after a 30 ns power-down
 .include ../circuits/lna.sp
 .include fixture.sp
 xdut rf_in rf_out en vdd vss lna
 
-.param first=0
 vsupply vdd_board 0 {vdd}
 
-* first = 1: enabled, low from 20 to 50 ns
-* first = 0: from power-down, high at 20 ns, low at 60 ns inside the boost, high at 80 ns
-ven en_pwl 0 dc {vdd} pwl(0 {first*vdd} 20n {first*vdd} 20.1n {(1-first)*vdd} 50n {(1-first)*vdd} 50.1n {vdd} 60n {vdd} 60.1n {first*vdd} 80n {first*vdd} 80.1n {vdd})
+* enabled, low from 20 to 50 ns; the record holds the 200 ns limit and 60 ns after it
+ven en_pwl 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.1n 0 50n 0 50.1n {vdd})
 
 * -40 dbm available from 50 ohm is 6.3246 mv of emf amplitude
 vsource source 0 dc 0 ac 1 sin(0 6.3246m 7.25e9)
@@ -30,17 +28,8 @@ let gain_ac = v(rf_out) - v(vss)
 wrdata ac.dat gain_ac
 
 save v(rf_out) v(vss)
-alterparam first=1
-reset
-tran 4p 350n 0 4p
+tran 6p 320n 0 6p
 let out = v(rf_out) - v(vss)
 wrdata short.dat out
-
-save v(rf_out) v(vss)
-alterparam first=0
-reset
-tran 4p 380n 0 4p
-let out = v(rf_out) - v(vss)
-wrdata edge.dat out
 .endc
 .end

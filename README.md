@@ -27,6 +27,12 @@ described in doc/design.rst.
    (vb1, vb3, vbs, enh); decap across vdd and vss
 ```
 
+The core (everything above but the five inductors) is drawn by gdstk scripts in tools/layout/
+from the kit's PCells. It measures 582.8 by 485.3 um and is clean in the kit's DRC deck and in
+LVS. Every row below is simulated on its capacitance-only extraction.
+
+![lna_core layout](doc/img/lna_core_layout.png)
+
 ## Results
 
 Every figure below comes from the schematic of lna_core at the corners of
@@ -61,11 +67,17 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, builds the gm/ID tables, and runs every bench at the typical corner (the main job) |
+| `make typical` | installs the Python packages, builds the gm/ID tables and the layout of lna_core, and runs every bench at the typical corner on the extracted core (the main job) |
 | `make test` | installs the Python packages and runs the tests of the measurement code and the sizing script |
 
-`make signoff` runs the whole sign-off, `signoff run signoff/lna.toml`, over every corner,
-mismatch and the planted fault. It takes about ten minutes on 8 cores.
+`make layout` builds build/gds/lna_core.gds from the scripts in tools/layout/, generating the
+kit's PCells through KLayout on the first run. `make signoff` runs the whole sign-off:
+`signoff run signoff/lna.toml` over every corner, mismatch and the planted start-up fault on
+the extracted core, then `signoff run signoff/lna_core.toml` for DRC, LVS, extraction, the
+core's own S21 row and the planted layout fault. `make crossings` runs the shortest benches
+once at the crossings of the supply, temperature and process ranges (signoff/crossings/),
+outside CI; its results are in doc/design_notes.rst. `klayout -zz -r tools/layout/render.py`
+redraws doc/img/lna_core_layout.png from the built GDS.
 
 ## Required tools
 
@@ -74,8 +86,10 @@ mismatch and the planted fault. It takes about ten minutes on 8 cores.
 | `signoff` | the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models and the sg13g2_buf_1 cell of the enable driver |
-| python3 with numpy, pytest, matplotlib | post-processing, sizing tables and tests (requirements.txt) |
-| GNU make, patch | the Makefile, and the planted fault of the sign-off |
+| python3 with numpy, pytest, matplotlib, gdstk | post-processing, sizing tables, layout scripts and tests (requirements.txt) |
+| KLayout 0.30 | the kit's PCells, generated one device at a time in batch mode, the kit's DRC deck, and the picture of the layout |
+| Magic and netgen | extraction and LVS, both run by `signoff` |
+| GNU make, patch | the Makefile, and the planted faults of the sign-off |
 
 ## Files
 
@@ -85,8 +99,9 @@ mismatch and the planted fault. It takes about ten minutes on 8 cores.
 | benches/ | the ngspice decks, the fixture and post.py, which turns each run's data into figures |
 | measure/ | the measurement library used by post.py (envelope, settling, IIP3, loop gain, S-parameters, noise figure) |
 | tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
-| signoff/ | lna.toml (benches, cell, fault), the locked lna.limits.toml, and pending |
+| tools/layout/ | one gdstk script a block, lna_core.py that assembles the core, kit.py (PCells, taps, vias, fingered MOS) and render.py |
+| signoff/ | lna.toml (benches, cells, fault), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/ and pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design.rst, design_review.rst, design_notes.rst |
+| doc/ | design.rst, design_review.rst, design_notes.rst, and img/ with the picture of the layout |
 
 Open rows and parts not built yet are listed in signoff/pending, which CI prints.
