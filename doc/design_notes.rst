@@ -194,3 +194,84 @@ or more, and start-up 1.000. The project's headroom row misses at four crossings
 A slow pmos raises |V_GS| of xmx and pulls the sense branch's cascode drain toward the
 replica, so the fs crossings take the headroom of xm1c. These cases are listed in
 signoff/pending.
+
+From schematic to extraction
+----------------------------
+
+The first extraction of lna_core put far more capacitance on the RF nodes than the wire-load
+estimates had: x 92 fF against 25, a 60 against 30, b 64 against 25 and vb1 73 against 10
+(pex of `signoff run signoff/lna_core.toml`, capacitance only, blocks' inner wiring included).
+Every resonance moved down. On the extracted core S21 peaked near 7 GHz, S11 reached
+-7.64 dB and NF 5.21 dB at ss_hot, both at 8.5 GHz, against the specification's -8 dB and
+5.0 dB (`signoff sim signoff/lna.toml sp noise --samples 0`).
+
+Retuning the inductors alone did not close both. A smaller L_in moves the match up but its
+shunt loss costs noise, and a smaller L_d1 lowers the stage-1 gain and costs more noise.
+With L_in at 0.9 nH the best of those runs gave S11 -8.82 dB and NF 5.13 dB at ss_hot. More
+loop gain did: R_L1 raises A1, and R_F rises with it to hold R_in = R_F'/(1 + a2 A1), which
+shrinks the terms of M1, R_F, R_L1 and the second stage together. Runs on the extracted core
+at the five corners, worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_L1 (um long)
+     - R_F (um long)
+     - L_in (nH)
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+   * - 3.3
+     - 3.0
+     - 1.0
+     - 12.37
+     - -7.64
+     - 5.21
+   * - 4.5
+     - 4.2
+     - 0.85
+     - 13.99
+     - -8.73
+     - 4.85
+   * - 5.0
+     - 4.2
+     - 0.85
+     - 14.38
+     - -8.93
+     - 4.81
+   * - 6.0
+     - 4.6
+     - 0.85
+     - 14.98
+     - -8.77
+     - 4.70
+   * - 7.0
+     - 5.0
+     - 0.83
+     - 14.77
+     - -9.09
+     - 4.62
+   * - 7.5
+     - 5.0
+     - 0.85
+     - 14.89
+     - -8.85
+     - 4.55
+
+The resistors are rppd 6 um wide (R_L1) and 4 um wide (R_F). R_L1 of 7.0 um (310 ohm), R_F
+of 340 ohm and L_in of 0.83 nH are kept. R_F is drawn 2.5 um wide and 3.0 um long, because
+the 5.0 um body brought its top contact within 0.05 um of the a bus in the input stage's
+layout. S11 is -9.0 dB and NF 4.68 dB at worst on the extracted core, which meets the
+specification but not the aims of -10 dB and 4.4 dB.
+
+The loop bench then refused several of these runs. A notch in the loop gain near 13 GHz, at
+-41 dB, turned the phase by about 180 degrees between two points, and the finer sweep that
+resolved it made the unwrapped phase pass a whole turn, so that a crossing at -25 degrees
+read as -385. measure.loop now takes the phase at each crossing modulo 360 degrees and
+refuses a coarse sweep only where abs(T) is within 20 dB of unity, and the bench sweeps
+200 points a decade. The margin is 94 degrees or more at the five corners.
+
+The extracted netlist holds each drawn finger as its own transistor, 710 in all against
+about 140 instances in the schematic, so the transient benches run about five times slower.
+The wake records were shortened to the 200 ns limit plus the 60 ns that settle_time holds,
+with a 6 ps step, and the two rewake records became two benches that run side by side.

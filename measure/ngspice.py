@@ -6,6 +6,17 @@ import numpy as np
 from .errors import InputError, OperatingPointError, SimulationError
 
 
+def read_lines(path):
+    """The lines of a text file, or InputError where it is missing or unreadable."""
+    path = Path(path)
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: unreadable ({error})") from None
+
+
 def _parse_header(line, path):
     names = line.split()
     if not names:
@@ -68,13 +79,7 @@ def read_wrdata(path):
     dc, noise spectra). The scale is returned under its own name.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: unreadable ({error})") from None
-    lines = text.splitlines()
+    lines = read_lines(path)
     if not lines or not lines[0].strip():
         raise InputError(f"{path}: empty file")
 
@@ -166,10 +171,8 @@ def check_log(text):
 def read_printed(path):
     """Values written by ngspice's `print NAME > FILE`, one 'name = value' a line."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(read_lines(path), start=1):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*([A-Za-z_][\w.()\[\]#,]*)\s*=\s*(\S+)\s*", line)

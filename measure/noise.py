@@ -5,6 +5,7 @@ import numpy as np
 
 from .checks import band_mask, frequency_axis, positive_scalar, real_array, real_scalar, same_length
 from .errors import InputError
+from .ngspice import read_lines
 
 BOLTZMANN = 1.380649e-23
 
@@ -104,13 +105,7 @@ def read_noise_raw(path):
     flicker terms), so vectors written under one name are merged by power.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: unreadable ({error})") from None
-    lines = text.splitlines()
+    lines = read_lines(path)
     if not lines:
         raise InputError(f"{path}: empty file")
 

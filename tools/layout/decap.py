@@ -118,20 +118,10 @@ def build():
 
     ports = {"vdd": [("tm1", rails["top"]), ("tm1", rails["bottom"])],
              "vss": [("m5", rails["top"]), ("m5", rails["bottom"])]}
-    for name, shapes in ports.items():
-        metal, (x0, y0, x1, y1) = shapes[0]
-        kit.label(cell, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
-    (left, bottom), _ = cell.bounding_box()
-    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
-        raise SystemExit(f"decap starts at ({left:.3f}, {bottom:.3f})")
+    kit.label_ports(cell, ports)
+    kit.check_origin(cell)
     return cell, ports
 
 
 if __name__ == "__main__":
-    top, ports = build()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(kit.BUILD / "decap.gds"))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"decap {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.write_block(build()[0])

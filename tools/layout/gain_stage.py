@@ -5,7 +5,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit
-from kit import Mos, label, rect, via_array, via_stack
+from kit import Mos, fill, merged, place, rect, request, resistor_end, ring, span, via_array, via_stack
 
 NAME = "gain_stage"
 
@@ -28,72 +28,8 @@ BUS = 3.0
 PORT = 2.0
 
 
-def request(kind, w, l, ng):
-    if kind == "nmos":
-        params = kit.mos_params(w, l, ng)
-    else:
-        params = {"w": kit.um(w), "l": kit.um(l)}
-    return kit.pcell_name(kind, params), (kind, params)
-
-
-def place(cell, pcell, x, y):
-    cell.add(gdstk.Reference(pcell, (kit.snap(x), kit.snap(y))))
-
-
-def fill(cell, via, box, inset=0.06):
-    x0, y0, x1, y1 = box
-    via_array(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-
-
 def bar_vias(cell, bar):
     via_array(cell, "via1", bar[0] + 0.06, bar[1] + 0.035, bar[2] - 0.06, bar[3] - 0.035)
-
-
-def span(*boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def merged(boxes):
-    groups = []
-    for box in sorted(boxes):
-        if groups and box[0] <= groups[-1][2]:
-            groups[-1] = span(groups[-1], box)
-        else:
-            groups.append(box)
-    return groups
-
-
-def ring(cell, width, x0, y0, x1, y1):
-    a = (x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
-    sides = [
-        (a[0], a[1], a[2], a[1] + width),
-        (a[0], a[3] - width, a[2], a[3]),
-        (a[0], a[1], a[0] + width, a[3]),
-        (a[2] - width, a[1], a[2], a[3]),
-    ]
-    for index, (sx0, sy0, sx1, sy1) in enumerate(sides):
-        rect(cell, "activ", sx0, sy0, sx1, sy1)
-        rect(cell, "psd", sx0 - 0.03, sy0 - 0.03, sx1 + 0.03, sy1 + 0.03)
-        rect(cell, "m1", sx0 + 0.02, sy0 + 0.02, sx1 - 0.02, sy1 - 0.02)
-        rect(cell, "m2", sx0 + 0.02, sy0 + 0.02, sx1 - 0.02, sy1 - 0.02)
-        # side rows stop short of the corners, where they would crowd the top and bottom rows
-        if index >= 2:
-            sy0, sy1 = sy0 + width + 0.2, sy1 - width - 0.2
-        kit.contact_array(cell, sx0 + 0.07, sy0 + 0.07, sx1 - 0.07, sy1 - 0.07)
-        via_array(cell, "via1", sx0 + 0.09, sy0 + 0.09, sx1 - 0.09, sy1 - 0.09)
-
-
-def resistor_end(cell, x, w, y, down, low, high):
-    middle = x + w / 2
-    half = max(w / 2, 0.5)
-    if down:
-        rect(cell, "m1", middle - half + 0.02, y - 1.5, middle + half - 0.02, y - 0.13)
-        box = (middle - half + 0.1, y - 1.4, middle + half - 0.1, y - 0.6)
-    else:
-        rect(cell, "m1", middle - half + 0.02, y + 0.13, middle + half - 0.02, y + 1.5)
-        box = (middle - half + 0.1, y + 0.6, middle + half - 0.1, y + 1.4)
-    via_stack(cell, low, high, *box)
-    return box
 
 
 def build():
@@ -233,22 +169,9 @@ def build():
     via_stack(top, "m3", "m5", ccg_x, 0.6, ccg_x + ccg_w, BUS - 0.6)
     ports["vss"] = [("m3", (0, 0, width, BUS))]
 
-    for name, rects in ports.items():
-        metal, (x0, y0, x1, y1) = rects[0]
-        label(top, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
+    kit.label_ports(top, ports)
     return top, ports
 
 
-def main():
-    cell, _ = build()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    out = kit.BUILD / f"{NAME}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_block(build()[0])

@@ -1,4 +1,3 @@
-import hashlib
 import json
 import os
 import subprocess
@@ -264,3 +263,90 @@ def tap(cell, kind, x0, y0, x1, y1):
 
 def nwell(cell, x0, y0, x1, y1):
     return rect(cell, "nwell", x0, y0, x1, y1)
+
+
+def request(kind, w, l, ng):
+    if kind == "nmos":
+        params = mos_params(w, l, ng)
+    else:
+        params = {"w": um(w), "l": um(l)}
+    return pcell_name(kind, params), (kind, params)
+
+
+def place(cell, pcell, x, y):
+    cell.add(gdstk.Reference(pcell, (snap(x), snap(y))))
+
+
+def fill(cell, via, box, inset=0.06):
+    x0, y0, x1, y1 = box
+    via_array(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def span(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def merged(boxes):
+    groups = []
+    for box in sorted(boxes):
+        if groups and box[0] <= groups[-1][2]:
+            groups[-1] = span(groups[-1], box)
+        else:
+            groups.append(box)
+    return groups
+
+
+def ring(cell, width, x0, y0, x1, y1):
+    a = (x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
+    sides = [
+        (a[0], a[1], a[2], a[1] + width),
+        (a[0], a[3] - width, a[2], a[3]),
+        (a[0], a[1], a[0] + width, a[3]),
+        (a[2] - width, a[1], a[2], a[3]),
+    ]
+    for index, (sx0, sy0, sx1, sy1) in enumerate(sides):
+        rect(cell, "activ", sx0, sy0, sx1, sy1)
+        rect(cell, "psd", sx0 - 0.03, sy0 - 0.03, sx1 + 0.03, sy1 + 0.03)
+        rect(cell, "m1", sx0 + 0.02, sy0 + 0.02, sx1 - 0.02, sy1 - 0.02)
+        rect(cell, "m2", sx0 + 0.02, sy0 + 0.02, sx1 - 0.02, sy1 - 0.02)
+        # side rows stop short of the corners, where they would crowd the top and bottom rows
+        if index >= 2:
+            sy0, sy1 = sy0 + width + 0.2, sy1 - width - 0.2
+        contact_array(cell, sx0 + 0.07, sy0 + 0.07, sx1 - 0.07, sy1 - 0.07)
+        via_array(cell, "via1", sx0 + 0.09, sy0 + 0.09, sx1 - 0.09, sy1 - 0.09)
+
+
+def resistor_end(cell, x, w, y, down, low, high):
+    middle = x + w / 2
+    half = max(w / 2, 0.5)
+    if down:
+        rect(cell, "m1", middle - half + 0.02, y - 1.5, middle + half - 0.02, y - 0.13)
+        box = (middle - half + 0.1, y - 1.4, middle + half - 0.1, y - 0.6)
+    else:
+        rect(cell, "m1", middle - half + 0.02, y + 0.13, middle + half - 0.02, y + 1.5)
+        box = (middle - half + 0.1, y + 0.6, middle + half - 0.1, y + 1.4)
+    via_stack(cell, low, high, *box)
+    return box
+
+
+def label_ports(cell, ports):
+    for name, shapes in ports.items():
+        metal, (x0, y0, x1, y1) = shapes[0]
+        label(cell, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def check_origin(cell):
+    (left, bottom), _ = cell.bounding_box()
+    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
+        raise SystemExit(f"{cell.name} starts at ({left:.3f}, {bottom:.3f})")
+
+
+def write_block(cell):
+    """build/gds/NAME.gds of one block, with its kit pcells."""
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    out = BUILD / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
