@@ -1,4 +1,4 @@
-two-tone intercept at 7.2 and 7.3 ghz, tones of -45 and -40 dbm
+two-tone intercept at 7.2 and 7.3 ghz, tones of -50 and -45 dbm
 .include ../circuits/lna.sp
 .include fixture.sp
 xdut rf_in rf_out en vdd vss lna
@@ -6,8 +6,8 @@ xdut rf_in rf_out en vdd vss lna
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
 
-* emf amplitude of each tone, 3.5566 mv for -45 dbm available, 6.3246 mv for -40 dbm
-.param emf=3.5566m
+* emf amplitude of each tone, 2.0 mv for -50 dbm available, 3.5566 mv for -45 dbm
+.param emf=2.0m
 vtone1 source tone2 dc 0 sin(0 {emf} 7.2e9)
 vtone2 tone2 0 dc 0 sin(0 {emf} 7.3e9)
 rsource source rf_in 50
@@ -28,7 +28,7 @@ let out = v(rf_out) - v(vss)
 let node_b = v(xdut.xmacro.b) - v(vss)
 wrdata low.dat out node_b
 
-alterparam emf=6.3246m
+alterparam emf=3.5566m
 reset
 save v(rf_out) v(xdut.xmacro.b) v(vss)
 tran 2p 50n 0 2p

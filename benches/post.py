@@ -28,7 +28,7 @@ REWAKE_SHORT_EVENT_S = 50e-9
 REWAKE_EDGE_EVENT_S = 80e-9
 
 # two tones each, 5 dB apart and low enough for a 3:1 slope
-TONE_LEVELS_DBM = {"low.dat": -45.0, "high.dat": -40.0}
+TONE_LEVELS_DBM = {"low.dat": -50.0, "high.dat": -45.0}
 TONE_WINDOW_S = (30e-9, 50e-9)
 
 IDD_DESIGN_A = 13.3e-3

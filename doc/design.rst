@@ -15,10 +15,10 @@ The core, lna_core, is drawn and passes DRC and LVS (see Layout). Figures come f
 `signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the benches in benches/ unless
 they are named as hand estimates. The benches that instantiate lna simulate the extracted
 core, whose wiring is extracted as capacitance only. The noise_terms and bias benches hold the
-blocks one by one and stay on the schematic. The figures in Bias, Supply decoupling,
-Power-down leakage and Budgets as built come from runs on the schematic with the wire-load
-estimates that the drawn core has replaced, and they have not been repeated on the extracted
-core.
+blocks one by one and stay on the schematic. The figures in Bias, Power-down leakage and Budgets as built come from runs on the schematic
+with the wire-load estimates that the drawn core has replaced. On the extracted core
+`signoff run signoff/lna.toml` gives 16.64 mW at tt, 17.65 mW at mean plus three sigma over
+20 samples, and 0.65 uA in power-down at ff, 1.32 V and 85 C.
 
 Hierarchy
 ---------
@@ -638,12 +638,13 @@ Supply decoupling
 The decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with
 200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
 1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
-(vdd to die vss) 0.19 to 0.33 dB over the board-side ripple at its peak over the corners
-(row die_vdd_peak). A series-RC shunt behind an inductance always lifts the rail a little
+(vdd to die vss) 0.37 to 0.69 dB over the board-side ripple at its peak over the corners on
+the extracted core, and 0.19 to 0.33 dB on the schematic (row die_vdd_peak,
+`signoff sim signoff/lna.toml psr --samples 0`). A series-RC shunt behind an inductance always lifts the rail a little
 below sqrt(2) f0, by about 10 log(1 + Z0^2/R^2), so the project's 0 dB row is out of reach
 and listed in signoff/pending with its three attempts. The mixer's input port is referred to
 die vss: the supply gain of the psr bench (row supply_gain) is the voltage from rf_out to
-die vss over the board-side ripple, -32.2 dB or lower at every corner.
+die vss over the board-side ripple, -31.5 dB or lower at every corner on the extracted core.
 
 Power-down leakage
 ------------------

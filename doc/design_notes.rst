@@ -275,3 +275,16 @@ The extracted netlist holds each drawn finger as its own transistor, 710 in all 
 about 140 instances in the schematic, so the transient benches run about five times slower.
 The wake records were shortened to the 200 ns limit plus the 60 ns that settle_time holds,
 with a 6 ps step, and the two rewake records became two benches that run side by side.
+
+Intercept and solver tolerance on the extracted core
+----------------------------------------------------
+
+With stage 1's gain about doubled, the extracted core already compresses at -40 dBm: between
+-45 and -40 dBm the IM3 slope is 2.58, and measure.intercept refused the figure in
+`signoff run signoff/lna.toml`. The iip3 bench now takes -50 and -45 dBm, where it gives
+-18.8 dBm at rf_out and -9.9 dBm at node b at tt (`signoff sim signoff/lna.toml iip3
+--corner tt`).
+
+A wake run with reltol 1e-3 in place of 1e-4 took 460 s in place of about 780 s at tt, but
+moved the figures: 84.1 against 78.5 ns at tt, 141.3 against 124.2 ns at ss_cold, and the
+tail error to 0.61 dB, over its 0.5 dB limit. The benches keep 1e-4.

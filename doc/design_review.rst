@@ -87,8 +87,9 @@ the schematic.
      - The iip3 bench runs two levels, -45 and -40 dBm. measure.intercept refuses the figure
        when the fitted IM3 slope lies outside 2.7 to 3.3 or the fundamental's outside 0.9 to
        1.1, and extrapolates the lower level at 1:3. It reads -18.7 dBm on the first circuit
-       and -17.5 dBm with the buffer at 2.5 mA (-9.4 dBm at node b). The stretch row stays
-       unmet.
+       and -17.5 dBm with the buffer at 2.5 mA (-9.4 dBm at node b). On the extracted core the
+       slope between -45 and -40 dBm is 2.58, so the levels are -50 and -45 dBm, which give
+       -18.8 dBm. The stretch row stays unmet.
      - iip3 at tt (rows iip3, figure iip3_node_b_dbm), and tests/test_measure_intercept.py
        with a known cubic in both orders of the levels and a compressing case.
    * - R3
@@ -115,7 +116,8 @@ the schematic.
        series with 103 pF.
      - medium
      - Each bulk decap unit has 200 ohm in series (14 ohm in all, about 4 Z0), and the peak
-       is +0.19 to +0.33 dB over the corners. 0 dB is out of reach: behind an inductive
+       is +0.19 to +0.33 dB over the corners on the schematic, +0.37 to +0.69 dB on the
+       extracted core. 0 dB is out of reach: behind an inductive
        bond wire any capacitive or series-RC shunt lifts the die rail above the source below
        sqrt(2) f0, by about 10 log(1 + Z0^2/R^2). The mixer's port is referred to die vss.
      - psr at every corner (rows supply_gain and die_vdd_peak, the latter out of reach with

@@ -35,31 +35,39 @@ LVS. Every row below is simulated on its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from the schematic of lna_core at the corners of
-signoff/lna.limits.toml, with the inductor models and the test fixture of benches/fixture.sp.
-Each was made by `signoff sim signoff/lna.toml BENCH --corner CORNER` (mismatch rows with 20
-fixed-seed samples at tt). No layout exists yet, so no figure is from an extracted netlist.
+Every figure below comes from `signoff run signoff/lna.toml` at the corners of
+signoff/lna.limits.toml, with the inductor models and the test fixture of benches/fixture.sp,
+on the capacitance-only extraction of the drawn lna_core unless the row says schematic.
+Mismatch rows use 20 fixed-seed samples at tt. The bias rows come from a deck that holds the
+schematic blocks alone. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction,
+with S21 of 15.49 dB or more on the core alone.
 
 | Row | Figure | Limit | Worst | At | Bench | State |
 |---|---|---|---|---|---|---|
-| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 12.58 dB | ss_hot | sp | met |
-| nf | noise figure, greatest over the band | <= 5.0 dB | 4.70 dB | ff_hot | noise | met |
-| s11 | S11, greatest over the band | <= -8 dB | -9.99 dB | ff_cold | sp | met |
-| supply_gain | board-side supply to output, 1 MHz to 1 GHz | <= -15 dB | -38.0 dB | ss_hot | psr | met |
-| wake | en to within 1 dB of the settled tone | <= 200 ns | 123.3 ns | ss_cold | wake | met |
-| pd_current | power-down current at 85 C | <= 2 uA | 0.66 uA | ff, 1.32 V | pd | met |
-| power | power at tt, enabled, no signal | <= 18 mW | 15.98 mW | tt | power | met |
-| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 17.62 dB | tt | wake | met |
-| function | the same at every corner | >= 10 dB | 15.90 dB | ss_hot | wake | met |
-| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.15 dB | ss_cold | wake | met |
-| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.254 | ff_cold | sp | met |
-| loop_margin | phase margin of the input loop, input open | >= 45 deg | 66.7 deg | ff_cold | loop | met |
+| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 15.49 dB | ss_hot | sp | met |
+| nf | noise figure, greatest over the band | <= 5.0 dB | 4.68 dB | ss_hot | noise | met |
+| s11 | S11, greatest over the band | <= -8 dB | -8.99 dB | ss_cold | sp | met |
+| supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.5 dB | ss_hot | psr | met |
+| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 124.2 ns | ss_cold | wake | met |
+| pd_current | power-down current at 85 C | <= 2 uA | 0.65 uA | ff, 1.32 V | pd | met |
+| power | power at tt, enabled, no signal | <= 18 mW | 16.64 mW | tt | power | met |
+| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.19 dB | tt | wake | met |
+| function | the same at every corner | >= 10 dB | 17.42 dB | ss_hot | wake | met |
+| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.168 | ss_hot | sp | met |
+| loop_margin | phase margin of the input loop, input open | >= 45 deg | 94.2 deg | ff_cold | loop | met |
 | startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
-| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma, 20 samples | >= 10 dB | 15.86 dB | tt | sp | met |
-| mismatch_power | power, mean plus 3 sigma, 20 samples | <= 18 mW | 17.69 mW | tt | power | met |
+| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 18.58 dB | tt | sp | met |
+| mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.65 mW | tt | power | met |
 | model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | not built |  | model | pending |
-| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -16.6 dBm | tt | iip3 | unmet, gates nothing |
-| nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.92 dB | tt | noise | met |
+| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.31 dB | ss_cold | wake | met |
+| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 124.8 ns | ss_cold | rewake_short | met |
+| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 131.3 ns | ss_cold | rewake_edge | met |
+| bias_headroom (own row) | least V_DS - V_DSsat of the saturated devices, schematic | >= 100 mV | 104.6 mV | ff_hot | bias | met |
+| bias_iref (own row) | reference current, schematic | 40 to 60 uA | 46.2 uA | ss_cold | bias | met |
+| m1_replica (own row) | M1's current over 19 times its replica's, less one, schematic | -5 to 5 % | 2.07 % | ss_hot | bias | met |
+| die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.69 dB | ss_hot | psr | out of reach, three attempts recorded |
+| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -18.8 dBm | tt | iip3 | unmet, gates nothing |
+| nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.91 dB | tt | noise | met |
 
 ## Use
 
