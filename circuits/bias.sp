@@ -11,7 +11,7 @@ xi2n enh enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.9 pf fall under 1 ns
 
 * beta multiplier, 50 ua per branch
 * the two nmos differ in length, so their threshold difference sets most of the
-* voltage across xrb. this holds the current within -7% to +10% over the corners,
+* voltage across xrb. this holds the current within -8% to +7% over the corners,
 * where equal lengths (constant gm) gave about -27% to +43%.
 xms1 core1 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch, same drop per unit as every mirror
 xmp1 ngate pgate core1 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; 2.5 ua/um, gm/id 9.5, four mirror units of 5/0.5
