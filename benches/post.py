@@ -167,16 +167,17 @@ def post_wake(run):
     print_figure("tail_error_db", abs(sparam.db20(late / settled)))
 
 
-def post_rewake_short(run):
+def rewake(run, record, event_s):
     alive(run)
-    settle_s = tone_settle(run, "short.dat", REWAKE_SHORT_EVENT_S, settled_amplitude(run))[3]
-    print_figure("settle_ns", settle_s * 1e9)
+    print_figure("settle_ns", tone_settle(run, record, event_s, settled_amplitude(run))[3] * 1e9)
+
+
+def post_rewake_short(run):
+    rewake(run, "short.dat", REWAKE_SHORT_EVENT_S)
 
 
 def post_rewake_edge(run):
-    alive(run)
-    settle_s = tone_settle(run, "edge.dat", REWAKE_EDGE_EVENT_S, settled_amplitude(run))[3]
-    print_figure("settle_ns", settle_s * 1e9)
+    rewake(run, "edge.dat", REWAKE_EDGE_EVENT_S)
 
 
 def post_pd(run):
