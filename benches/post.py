@@ -202,7 +202,8 @@ def post_startup(run):
     ramp = time_mean(t, data["vref"], 11.5e-6, 12.0e-6)
     edge = time_mean(t, data["vref"], 13.5e-6, 14.0e-6)
     print(f"reference voltage: operating point {op['vref']:.4f} V, after ramp {ramp:.4f} V, after enable edge {edge:.4f} V")
-    print_figure("bias_ratio", bias.bias_ratio(op["vref"], ramp, edge, 0.5 * IREF_DESIGN_A * REF_RESISTOR_OHM))
+    i_op, i_ramp, i_edge = (v / REF_RESISTOR_OHM for v in (op["vref"], ramp, edge))
+    print_figure("bias_ratio", bias.bias_ratio(i_op, i_ramp, i_edge, IREF_DESIGN_A))
 
 
 def post_bias(run):

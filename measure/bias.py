@@ -2,24 +2,23 @@ from .checks import positive_scalar, real_scalar
 from .errors import DeadBiasError, InputError
 
 
-def bias_ratio(i_op, i_ramp, i_edge, i_min):
-    """Start-up figure: the ratio to i_op lying farther from 1.
+def bias_ratio(i_op, i_ramp, i_edge, i_design):
+    """Start-up figure: the ratio to the running current lying farther from 1.
 
     i_op is the reference current at the running operating point, found with
     a nodeset. i_ramp and i_edge are the same current after a slow supply ramp
     and after an enable edge, so a start that stays at zero current in either
-    path gives 0.
+    path gives 0. An operating point below half of i_design has no running
+    state to compare with, so the two are then taken over i_design, and a
+    reference that is dead in every state reads near 0, not near 1.
     """
     i_op = real_scalar("i_op", i_op)
     i_ramp = real_scalar("i_ramp", i_ramp)
     i_edge = real_scalar("i_edge", i_edge)
-    i_min = positive_scalar("i_min", i_min)
-    if i_op < i_min:
-        raise DeadBiasError(
-            f"reference current {i_op:.4g} A at the operating point is below {i_min:.4g} A"
-        )
-    ramp_ratio = i_ramp / i_op
-    edge_ratio = i_edge / i_op
+    i_design = positive_scalar("i_design", i_design)
+    running = i_op if i_op >= 0.5 * i_design else i_design
+    ramp_ratio = i_ramp / running
+    edge_ratio = i_edge / running
     return ramp_ratio if abs(ramp_ratio - 1.0) >= abs(edge_ratio - 1.0) else edge_ratio
 
 

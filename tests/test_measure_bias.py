@@ -5,7 +5,7 @@ from measure import DeadBiasError, InputError
 from measure.bias import bias_ratio, least, power_mw
 
 I_OP = 100e-6
-I_MIN = 10e-6
+I_DESIGN = 90e-6
 
 
 @pytest.mark.parametrize(
@@ -19,20 +19,25 @@ I_MIN = 10e-6
     ],
 )
 def test_ratio_farther_from_one_wins(i_ramp, i_edge, expected):
-    assert bias_ratio(I_OP, i_ramp, i_edge, I_MIN) == pytest.approx(expected)
+    assert bias_ratio(I_OP, i_ramp, i_edge, I_DESIGN) == pytest.approx(expected)
 
 
-def test_dead_operating_point():
-    with pytest.raises(DeadBiasError):
-        bias_ratio(5e-6, 5e-6, 5e-6, I_MIN)
+def test_dead_operating_point_reads_near_zero():
+    assert bias_ratio(0.2e-6, 0.2e-6, 0.3e-6, I_DESIGN) == pytest.approx(0.2e-6 / I_DESIGN)
+    assert bias_ratio(0.2e-6, 0.3e-6, 0.2e-6, I_DESIGN) == pytest.approx(0.2e-6 / I_DESIGN)
+
+
+def test_running_state_is_the_operating_point():
+    assert bias_ratio(46e-6, 46e-6, 46e-6, I_DESIGN) == pytest.approx(1.0)
+    assert bias_ratio(44e-6, 46e-6, 46e-6, I_DESIGN) == pytest.approx(46e-6 / 90e-6)
 
 
 @pytest.mark.parametrize(
     "arguments",
     [
-        (np.nan, 1e-4, 1e-4, I_MIN),
-        (I_OP, None, 1e-4, I_MIN),
-        (I_OP, 1e-4, "1e-4", I_MIN),
+        (np.nan, 1e-4, 1e-4, I_DESIGN),
+        (I_OP, None, 1e-4, I_DESIGN),
+        (I_OP, 1e-4, "1e-4", I_DESIGN),
         (I_OP, 1e-4, 1e-4, 0.0),
     ],
 )
