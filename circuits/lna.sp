@@ -11,11 +11,3 @@ xmacro rf_in rf_out en vdd vss x x lna_open
 xcore rf_in rf_out en vdd vss x fb vb1 a pk1 pk2 b lna_core
 xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
 .ends lna_open
-
-.subckt inductors x vb1 a pk1 pk2 b rf_out vdd vss
-xl_in x vb1 inductor l=0.83n
-xl_d1 a vdd inductor l=1.2n
-xl_pk pk1 pk2 inductor l=0.5n
-xl_d2 b vdd inductor l=1.8n
-xl_out rf_out vss inductor l=1.2n
-.ends inductors
