@@ -1,11 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = sp noise noise_terms psr wake rewake_short rewake_edge pd power loop startup bias iip3
+BENCHES = sp noise noise_terms psr wake rewake_short rewake_edge pd power loop startup bias iip3 model
 CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
 CROSSING_BENCHES = bias sp noise psr loop pd startup
 
-.PHONY: all setup tables layout typical test signoff crossings clean
+.PHONY: all setup tables layout typical test signoff crossings pulse-trains plots clean
 
 all: typical
 
@@ -18,11 +18,14 @@ tables: setup
 layout: setup
 	$(PYTHON) tools/layout/lna_core.py
 
+# every bench runs; signoff sim exits non-zero on a missed row, so the misses are named at the end
 typical: tables layout
-	@for bench in $(BENCHES); do \
+	@missed=""; \
+	for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "== a row missed or a run failed in:$$missed"; exit 1; fi
 
 test: setup
 	$(PYTHON) -m pytest -q
@@ -39,6 +42,23 @@ crossings: tables layout
 		$(SIGNOFF) sim signoff/crossings/lna.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 			--out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
 	done
+
+# outside ci: long radar records through the model, from its fitted admittances and the
+# wake record at each corner
+pulse-trains: tables layout
+	$(SIGNOFF) sim $(CONFIG) model wake --samples 0 --out build/pulse-trains
+	$(PYTHON) -m model.pulse_trains --runs build/pulse-trains/spec --frames 10000 --seed 7 \
+		| tee build/pulse-trains/summary.txt
+
+# outside ci: the datasheet's runs on the extracted core, one after the other, then its figures
+# signoff sim exits non-zero whenever a row misses (die_vdd_peak is out of reach), so make goes
+# on, and tools/plots.py refuses a missing folder, corner, column or failed log
+plots: tables layout
+	rm -rf build/datasheet/corners build/datasheet/wake build/datasheet/mismatch
+	-$(SIGNOFF) sim $(CONFIG) sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners
+	-$(SIGNOFF) sim $(CONFIG) wake --samples 0 --out build/datasheet/wake
+	-$(SIGNOFF) sim $(CONFIG) sp --corner tt --samples 20 --out build/datasheet/mismatch
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build spec

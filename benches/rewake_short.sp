@@ -17,7 +17,7 @@ rmixer rf_out vss 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 
 * settled reference from the enabled operating point
 op

@@ -15,7 +15,7 @@ rmixer rf_out vss 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 
 * settled reference from the enabled operating point
 op
@@ -29,8 +29,8 @@ let gain_ac = v(rf_out) - v(vss)
 wrdata ac.dat gain_ac
 
 * power-down at t = 0 from the pwl, enable at 20 ns; the record reaches the 200 ns limit
-* plus the 60 ns that settle_time holds, and a 6 ps step (23 points a period) reads the
-* tone 0.05 db low
+* plus the 60 ns that settle_time holds, at a 6 ps step (23 points a period). trapezoidal
+* integration, because gear damped the tone 0.14 db further and ran half as long again
 save v(rf_out) v(vss) v(en) v(xdut.xmacro.vb1) v(xdut.xmacro.xcore.vb3) v(xdut.xmacro.xcore.vbs) v(xdut.xmacro.xcore.enh)
 tran 6p 300n 0 6p
 let out = v(rf_out) - v(vss)

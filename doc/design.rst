@@ -1144,3 +1144,123 @@ The planted fault, tests/faults/xcin_plate_via_missing.patch, leaves out the via
 the Metal3 wire of x and the Metal5 bottom plate of C_in. The plate then floats and rf_in no
 longer reaches x. The faults check applies it to a copy of the project, rebuilds the core and
 finds it in LVS, where port x lacks one cap_cmim bottom plate.
+
+Model
+-----
+
+model/ holds a Python model of the amplifier over frequency. It takes its parameters at each
+corner from the netlist that signoff hands to the command bench model (the extraction of
+lna_core), so its figures are those of the drawn core, reduced to a few stages.
+
+Parameters
+~~~~~~~~~~
+
+model/decks.py writes two decks around the core with every port held at ac ground through a
+large capacitor. The five inductors are replaced by their loss resistance in series with
+1 H, and fb is fed from x through 1 H, so the operating point is that of the amplifier and the
+feeds are open at every frequency swept. An ac source on one port at a time gives a column of
+the core's port admittance matrix Y (ports rf_in, x, fb, vb1, a, pk1, pk2, b, rf_out and vdd,
+referred to die vss), over 1.5 to 12.5 GHz and over 100 kHz to 2.5 GHz. The noise deck gives
+the short-circuit noise current of each port from .noise through a current-controlled source,
+with x and fb summed, and the cross spectra of four port pairs from the noise of their sum
+and of one current added in quadrature through an inductor.
+
+Each kept entry of Y is fitted over 1.5 to 12.5 GHz as a cubic in s = j f / 7.25 GHz. Below
+1.5 GHz the model interpolates the low sweep in log frequency. The model keeps these entries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Entries of Y
+   * - input coupling
+     - rf_in with x (C_in), and rf_in's own
+   * - input stage
+     - x, fb, vb1 and a with themselves; a from x (g_m1 through M1C); fb from a (the follower
+       through R_F and C_F); x with fb; x from a
+   * - gain stage
+     - pk1 from a (g_m3 through C_c); a from pk1 (C_gd3); pk1, pk2; b from pk2 and pk2 from b
+       (the cascode M4)
+   * - buffer
+     - b, rf_out; rf_out from b (M5 through C_out); b from rf_out
+   * - supply
+     - vdd with itself and with every port
+
+Every other coupling between ports is dropped, and its share stays in the self terms.
+
+Equations
+~~~~~~~~~
+
+The stages are joined as y-parameter two-ports on the nodes they share, with the inductors,
+the bond wire, the paddle, the pad and the two 50-ohm ports as branches (model/network.py).
+Die vdd and the board ground are nodes of their own. The stage currents return through the
+bond wire and the paddle, and taking them as ideal grounds moved S21 by 2 dB at 7 GHz (see
+doc/design_notes.rst).
+
+In these terms the input stage reads as in Input stage equations. A1 = v_a/v_x, the follower's
+gain is a2 = -Y_fb,a / Y_fb,fb, R_F' = Re(1/Y_fb,fb), and the feedback path's input
+resistance is Re(Z_F' / (1 - a2 A1)). At tt and 7.25 GHz the bench prints g_m1 = 57.3 mS,
+A1 of magnitude 6.5, a2 of magnitude 0.54, R_F' = 212 ohm and 64 ohm for that resistance, which is in parallel
+with the gate and L_in.
+
+The noise factor is 1 plus each port's noise current, each cross spectrum and each inductor's
+loss noise, carried to the mixer port by the network's transimpedances and divided by the
+output noise of the 50-ohm source at 290 K. At tt and 7.25 GHz the largest terms are node a
+(0.85, M1's channel noise with M1C, R_L1 and the gain stage's input), x with fb (0.35), the
+correlation between those two (-0.30) and L_in's loss (0.17), for F - 1 = 1.28.
+
+Agreement
+~~~~~~~~~
+
+The bench runs the same netlist on transistors in the fixture (sp, noise and supply decks as
+in benches/) and prints the differences. From `signoff sim signoff/lna.toml model --samples 0
+--out build/pulse-trains` (inside `make pulse-trains`), extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 error at 7.25 GHz (dB)
+     - S21 error over the band (dB)
+     - S11 error over the band (dB)
+     - NF error over the band (dB)
+     - Supply gain error (dB)
+   * - tt
+     - 0.18
+     - 0.19
+     - 0.64
+     - 0.21
+     - 0.15
+   * - ss_cold
+     - 0.13
+     - 0.14
+     - 0.76
+     - 0.24
+     - 0.14
+   * - ss_hot
+     - 0.05
+     - 0.06
+     - 0.87
+     - 0.26
+     - 0.12
+   * - ff_cold
+     - 0.26
+     - 0.29
+     - 1.17
+     - 0.17
+     - 0.17
+   * - ff_hot
+     - 0.14
+     - 0.16
+     - 0.90
+     - 0.18
+     - 0.15
+
+model_s21 (1.0 dB) is met at every corner, and so are the stretch aims of 0.3 dB on S21 over
+the band and on NF. The S11 error is largest where S11 is deep, near -16 dB at mid-band,
+where a small error in the input admittance moves the dB figure most. At the band's upper edge,
+where S11 is worst, the model reads 0.22 to 0.48 dB lower (better) than the transistors, so
+its S11 row carries that much less margin than it shows. The model's own rows
+(model_s21_min, model_s11 and model_nf) hold the specification's limits on its figures, and
+the planted fault l_in_decimal_slip (L_in written as 8.3 nH) fails model_s11 at every corner,
+with S11 of -3.1 to -2.8 dB.

@@ -87,7 +87,7 @@ Replica headroom
 ----------------
 
 At ff_hot the bias block's replica of M1C had 26 mV of V_DS over V_DSsat. Its drain sits
-|V_GS| of xmx under vdd and its source V_GS of the replica under vdd, and the mirror unit
+xmx's V_GS (in magnitude) under vdd and its source V_GS of the replica under vdd, and the mirror unit
 xmp3 takes the rest, so the two devices share a fixed budget. Widening xmx alone moved the
 budget from one to the other. Running the replica at twice M1C's density gave 92 mV, but
 then its source sat under d1 and M1 ran 7% over its ratio. M1C now runs at 57 uA/um (100 um)
@@ -191,7 +191,7 @@ or more, and start-up 1.000. The project's headroom row misses at four crossings
      - 81 mV
      - xm1r, M1's replica
 
-A slow pmos raises |V_GS| of xmx and pulls the sense branch's cascode drain toward the
+A slow pmos raises the magnitude of V_GS of xmx and pulls the sense branch's cascode drain toward the
 replica, so the fs crossings take the headroom of xm1c. These cases are listed in
 signoff/pending.
 
@@ -288,3 +288,102 @@ With stage 1's gain about doubled, the extracted core already compresses at -40 
 A wake run with reltol 1e-3 in place of 1e-4 took 460 s in place of about 780 s at tt, but
 moved the figures: 84.1 against 78.5 ns at tt, 141.3 against 124.2 ns at ss_cold, and the
 tail error to 0.61 dB, over its 0.5 dB limit. The benches keep 1e-4.
+
+Model on the shorted core
+-------------------------
+
+The model takes its parameters from the extracted core with every port held at ac ground
+(`signoff sim signoff/lna.toml model --corner tt`, which runs on the extraction). The first deck left fb with capacitors
+alone, so the operating point found no dc path there, fell back to gmin stepping and gave a
+core with no gain: the port admittance matrix came out symmetric. fb now has a 1 H feed to x,
+open at every frequency swept, as the amplifier joins the two outside the core.
+
+With die vdd and die vss taken as ideal grounds, the cascade read 21.3 dB of S21 at 7 GHz
+against 19.3 dB on transistors. The stage currents return through the bond wire and the
+paddle, which set S21 by about 4 dB in the band (the same netlist with the bond wire shorted
+gives 15.3 dB at 7 GHz). The model therefore holds die vdd and the board ground as nodes, with
+the bond wire, the paddle and each port's coupling to vdd. Kept to the signal chain alone it
+was 0.77 dB high at 7 GHz; with the supply couplings the error is under 0.3 dB over the band
+at the five corners.
+
+The noise figure from uncorrelated port noise currents read 0.5 to 1.1 dB high at tt. M1's
+induced gate noise (at x) and its channel noise (at a) are correlated, with a normalised cross
+spectrum of about -0.14 - 0.46j in the band. The noise deck now gives the cross spectra of
+four port pairs (x with a, a with pk1, pk2 with b, b with rf_out) from the sum of two port
+currents and from one current added in quadrature through an inductor. The model's NF is then
+within 0.26 dB of the noise bench's run on the same netlist.
+
+With the supply couplings of five nodes the model's supply gain was 1.1 dB under the psr run
+at tt. Coupling every port to vdd brings it within 0.15 dB.
+
+Wake records under gear
+-----------------------
+
+On the extracted core a wake record took 860 to 950 s a corner with gear integration, and a
+larger step did not help: at 8 ps it took 896 s at tt, because gear's error control held the
+steps short. Gear also damps a tone that is sampled 23 times a period, so the last 30 ns of
+the record stood 0.245 dB under the .ac amplitude at tt. With trapezoidal integration at the
+same 6 ps step the run takes 577 s, the tail error is 0.105 dB at tt and 0.173 dB at ss_cold,
+and the wake figure is 76.0 ns at tt and 119.1 ns at ss_cold against 78.5 and 124.2 ns under
+gear (`signoff sim` of the wake deck with each method at tt and at ss_cold). The gate biases
+settle at the same times under both. The wake and rewake benches now integrate with trap.
+
+Pulse trains
+------------
+
+`make pulse-trains` ran once, with 10^4 frames a corner and seed 7. Each frame raises en, then
+fires a burst of 32 Gaussian pulses (2 GHz wide at 10 dB, -60 to -40 dBm, 50 ns apart) that
+starts 100 to 400 ns after the edge, while a seeded digital ripple (a 100 MHz clock with
+harmonics to 1 GHz, 20 mV for the fundamental, and one to six supply steps of 10 to 40 mV a
+frame) sits on the board side of the bond wire. The model's S21 and supply gain come from the
+model bench, and the wake envelope from the wake bench at each corner. Both ran on the
+extracted core, and the wake records were still integrated with gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake time (ns)
+     - Frames with a pulse inside it
+     - Worst gain error (dB)
+     - Mean gain error (dB)
+     - Worst ripple at the mixer port (mV)
+   * - tt
+     - 74.4
+     - 0
+     - -0.34
+     - -0.191
+     - 1.23
+   * - ss_cold
+     - 114.3
+     - 478
+     - -2.20
+     - -0.222
+     - 1.38
+   * - ss_hot
+     - 110.4
+     - 344
+     - -1.89
+     - -0.235
+     - 1.44
+   * - ff_cold
+     - 52.8
+     - 0
+     - -0.17
+     - -0.163
+     - 1.03
+   * - ff_hot
+     - 53.6
+     - 0
+     - -0.19
+     - -0.172
+     - 1.08
+
+The gain error is each pulse's energy gain over the settled S21 at 7.25 GHz. A settled pulse
+reads about -0.17 dB, because its 2 GHz of spectrum reaches the band's lower gain away from
+the centre. At the slow corners the earliest bursts land inside the wake time, in 3.4 to 4.8%
+of the frames, and their first pulses lose up to 2.2 dB. The baseband must therefore hold its
+first pulse at least 115 ns after en rises, or accept that loss at ss. The wake time here is
+taken against the record's own last 30 ns, so it reads a few ns shorter than the wake row,
+which is taken against the .ac amplitude. The ripple at the mixer port stays under 1.5 mV peak
+at every corner.

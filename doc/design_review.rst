@@ -55,6 +55,8 @@ the schematic.
        margin and about 0 mW of power, so every one of those rows passes.
      - medium
      - bias_ratio divides by the reference at an operating point found with a nodeset.
+       Where the reference is dead even there, the ratio is taken over its design current
+       and reads near 0, so the row fails rather than voiding the run.
        Every post script refuses a log that shows ngspice's transient-op fallback or an
        error, and the AC benches refuse an enabled supply current below half its design
        value. The power bench withholds p_mw when the reference current is below half its

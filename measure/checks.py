@@ -65,6 +65,17 @@ def strictly_increasing(name, array):
         raise InputError(f"{name}: not strictly increasing")
 
 
+def envelope_pair(t_name, t, amp_name, amp):
+    """Time and amplitude of an envelope: equal lengths, time increasing, no negative amplitude."""
+    t = real_array(t_name, t, min_size=2)
+    amp = real_array(amp_name, amp, min_size=2)
+    same_length(**{t_name: t, amp_name: amp})
+    strictly_increasing(t_name, t)
+    if np.any(amp < 0.0):
+        raise InputError(f"{amp_name}: amplitudes cannot be negative")
+    return t, amp
+
+
 def band_mask(freq, f_lo, f_hi, min_points=3):
     f_lo = real_scalar("f_lo", f_lo)
     f_hi = real_scalar("f_hi", f_hi)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .checks import positive_scalar, real_array, real_scalar, same_length, strictly_increasing
+from .checks import envelope_pair, positive_scalar, real_array, real_scalar, same_length, strictly_increasing
 from .errors import InputError, UndecidedError
 
 POINTS_PER_PERIOD = 64
@@ -78,12 +78,7 @@ def settle_time(t_env, amp_env, amp_ref, t_event, tol_db=1.0, *, hold):
     envelope must stay inside the band for the final `hold` seconds of the
     record, otherwise the result is undecided and an error is raised.
     """
-    t_env = real_array("t_env", t_env, min_size=2)
-    amp_env = real_array("amp_env", amp_env, min_size=2)
-    same_length(t_env=t_env, amp_env=amp_env)
-    strictly_increasing("t_env", t_env)
-    if np.any(amp_env < 0.0):
-        raise InputError("amp_env: amplitudes cannot be negative")
+    t_env, amp_env = envelope_pair("t_env", t_env, "amp_env", amp_env)
     amp_ref = positive_scalar("amp_ref", amp_ref)
     t_event = real_scalar("t_event", t_event)
     tol_db = positive_scalar("tol_db", tol_db)

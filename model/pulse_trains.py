@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.checks import complex_array, real_array, same_length, strictly_increasing
+from measure.checks import complex_array, envelope_pair
 from measure.errors import InputError, MeasureError, UndecidedError
 from measure.ngspice import read_lines, read_wrdata
 from measure.settle import tone_envelope
@@ -112,13 +112,7 @@ def check_envelope(envelope):
         t_s, gain_ratio = envelope
     except (TypeError, ValueError):
         raise InputError("envelope: expected a pair (t_s, gain_ratio)") from None
-    t_s = real_array("envelope time", t_s, min_size=2)
-    gain_ratio = real_array("envelope gain ratio", gain_ratio, min_size=2)
-    same_length(envelope_time=t_s, envelope_gain_ratio=gain_ratio)
-    strictly_increasing("envelope time", t_s)
-    if np.any(gain_ratio < 0.0):
-        raise InputError("envelope gain ratio: amplitudes cannot be negative")
-    return t_s, gain_ratio
+    return envelope_pair("envelope_time", t_s, "envelope_gain_ratio", gain_ratio)
 
 
 def wake_envelope(path, edge_s=WAKE_EDGE_S):

@@ -1,0 +1,691 @@
+alkwake-radar-lna datasheet
+===========================
+
+alkwake-radar-lna is a hard-macro low-noise amplifier for 6.0 to 8.5 GHz in IHP SG13G2,
+made for the receiver of an ultra-wideband impulse-radar chip. It drives the 50-ohm input of
+the mixer and runs from a 1.2 V rail shared with the digital baseband. Between radar frames
+it sleeps with en low, drawing leakage alone, and it returns to full gain within a bounded
+time after en rises. The drawn core, lna_core, holds every transistor, resistor and
+capacitor. The five inductors are placed outside it and are models here. Over the five
+corners the extracted layout gives 15.49 dB or more of S21 and a noise figure of 4.68 dB or
+less across the band, 16.64 mW at tt, and a wake-up of 119.1 ns or less (runs and limits under
+Electrical characteristics).
+
+Every figure in this document comes from an extracted layout unless it says otherwise. The
+core is extracted for capacitance only, and the inductors, bond wires and test fixture are
+models around it.
+
+Block diagram
+-------------
+
+::
+
+                 +---------------------+      +-------------------+      +--------------+
+    rf_in --C_in-+ x  input stage      | a    | gain stage        | b    | buffer       | rf_out
+                 |   M1, cascode M1C   +------+ M3, L_pk, M4      +------+ M5, C_out    +---+--- mixer
+                 |   follower M2       |      | load L_d2, R_L2   |      | sink M6      |   |    50 ohm
+                 |   R_F, C_F to x     |      +-------------------+      +--------------+  L_out
+                 |   load L_d1, R_L1   |
+                 +----------+----------+
+                        L_in to vb1
+
+      bias: reference with start-up, replicas, RC filters, wake boost and enable inverters
+      (vb1, vb3, vbs, enh); decap across vdd and vss
+
+The input stage is a cascoded common-source transistor with active shunt-shunt feedback
+through a source follower, which sets the input match near 1/gm. A cascode gain stage with a
+series peaking inductor and a source follower into the mixer follow it. Both RF ports are
+AC-coupled on chip, rf_in through C_in (2.65 pF) and rf_out through C_out.
+
+Pins
+----
+
+lna_core has twelve pins. rf_in, rf_out, en, vdd and vss are the pins of the amplifier. The
+other seven are the terminals of the five inductors, and fb must be joined to x outside the
+core to close the input stage's feedback loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input from a 50-ohm source, AC-coupled to x through C_in
+   * - rf_out
+     - output
+     - RF output to the mixer's 50-ohm input, AC-coupled, held at vss through L_out
+   * - en
+     - input
+     - high enables, low is power-down, CMOS level of vdd
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V through the supply bond wire
+   * - vss
+     - ground
+     - die ground, down-bonded to the paddle
+   * - x
+     - analog
+     - gate of M1, to L_in and to fb
+   * - fb
+     - analog
+     - feedback end of R_F and C_F, joined to x
+   * - vb1
+     - analog
+     - gate bias of M1, to the far end of L_in
+   * - a
+     - analog
+     - input stage drain, to L_d1
+   * - pk1, pk2
+     - analog
+     - ends of the peaking inductor L_pk between M3 and M4
+   * - b
+     - analog
+     - gain stage drain, to L_d2
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply, board side of the bond wire
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - source impedance at rf_in
+     -
+     - 50
+     -
+     - ohm
+   * - load at rf_out, referred to die vss
+     -
+     - 50
+     -
+     - ohm
+   * - en, high level
+     -
+     - vdd
+     -
+     - V
+   * - en, low level
+     -
+     - vss
+     -
+     - V
+
+No absolute maximum ratings were simulated. Every transistor is a 1.2 V device of the kit
+(sg13_lv_nmos, sg13_lv_pmos), so the kit's ratings for those devices bound the supply and
+the voltage on every pin.
+
+Electrical characteristics
+--------------------------
+
+The benches place the macro in the fixture of benches/fixture.sp: a 1 nH bond wire with
+0.1 ohm from the board supply to vdd, a 0.1 nH paddle with 0.01 ohm from vss to board ground,
+50 fF of pad capacitance at rf_in and the kit's sg13g2_buf_1 driving en from vdd. The source
+at rf_in is 50 ohm and the mixer input is 50 ohm from rf_out to die vss. Note that the runs'
+own tables (spec/table.md and spec/values.csv) label every value schematic, because the
+enable buffer enters as the kit's schematic netlist. lna_core in every run is its Magic
+extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -20
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+
+Min and max are the least and greatest value over the five corners and Typ is the value at
+tt. Limits are the specification's, and an own row is one that the project adds. The rows
+below come from
+`signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners`,
+on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - S21 (s21)
+     - least over 6.0 to 8.5 GHz
+     - 15.49
+     - 17.56
+     - 18.90
+     - at least 10
+     - dB
+   * - noise figure (nf)
+     - greatest over 6.0 to 8.5 GHz, from .noise
+     - 3.32
+     - 3.91
+     - 4.68
+     - at most 5.0
+     - dB
+   * - S11 (s11)
+     - greatest over 6.0 to 8.5 GHz
+     - -10.35
+     - -9.72
+     - -8.99
+     - at most -8
+     - dB
+   * - supply gain (supply_gain)
+     - rf_out to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
+     - -34.89
+     - -33.14
+     - -31.54
+     - at most -15
+     - dB
+   * - die rail peak (die_vdd_peak, own row)
+     - vdd to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
+     - 0.37
+     - 0.37
+     - 0.69
+     - at most 0, unmet and out of reach
+     - dB
+   * - power-down current (pd_current)
+     - en low, 85 C, supply 1.08, 1.2 and 1.32 V
+     - 0.018
+     - 0.138
+     - 0.653
+     - at most 2
+     - uA
+   * - power (power)
+     - enabled, no signal, tt only
+     -
+     - 16.64
+     -
+     - at most 18
+     - mW
+   * - stability factor mu (stability)
+     - Edwards-Sinsky, least over 1 to 30 GHz
+     - 1.168
+     - 1.195
+     - 1.221
+     - at least 1
+     -
+   * - loop phase margin (loop_margin)
+     - input stage's feedback loop, input port open
+     - 94.2
+     - 120.3
+     - 154.9
+     - at least 45
+     - deg
+   * - start-up (startup)
+     - reference after a supply ramp or an en edge over its operating point
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.95 to 1.05
+     -
+
+The power-down current is least at ss and 1.08 V and greatest at ff and 1.32 V. The Typ
+value is tt at 1.2 V. At tt the noise figure of 3.91 dB also meets the stretch row nf_stretch
+(at most 4.0 dB).
+
+The wake-up rows come from `signoff sim signoff/lna.toml wake --samples 0 --out build/datasheet/wake`,
+on the extracted layout. A -40 dBm tone at 7.25 GHz drives rf_in while en rises from full
+power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - wake-up time (wake)
+     - en rising to the output within 1 dB of its settled amplitude
+     - 54.1
+     - 76.0
+     - 119.1
+     - at most 200
+     - ns
+   * - transient gain (function_tt, function)
+     - settled tone, source EMF to rf_out into 50 ohm
+     - 17.57
+     - 19.33
+     - 20.63
+     - at least 10
+     - dB
+   * - wake tail (wake_tail, own row)
+     - last 30 ns of the record against the settled amplitude from .ac
+     - 0.080
+     - 0.105
+     - 0.173
+     - at most 0.5
+     - dB
+
+The mismatch row comes from
+`signoff sim signoff/lna.toml sp --corner tt --samples 20 --out build/datasheet/mismatch`, on the
+extracted layout, with 20 fixed-seed mismatch samples at tt and no trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Least
+     - Mean
+     - Greatest
+     - Sigma
+     - Mean less 3 sigma
+     - Limit
+     - Unit
+   * - S21 at 7.25 GHz (mismatch_s21)
+     - 18.96
+     - 19.42
+     - 19.88
+     - 0.281
+     - 18.58
+     - at least 10, mean less 3 sigma
+     - dB
+
+The rewake rows come from
+`signoff sim signoff/lna.toml rewake_short rewake_edge --samples 0 --out build/datasheet/rewake`,
+on the extracted layout. The power over mismatch was not run for this document. Its value is
+that of the last whole `signoff run signoff/lna.toml` as given in the README, on the
+extracted layout, with the same circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - wake after a short power-down (rewake_short, own row)
+     - en low for 30 ns, then high, to within 1 dB
+     - 53.7
+     - 76.5
+     - 119.6
+     - at most 200
+     - ns
+   * - wake after an en edge during wake-up (rewake_edge, own row)
+     - en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB
+     - 54.1
+     - 78.3
+     - 125.7
+     - at most 200
+     - ns
+   * - power over mismatch (mismatch_power)
+     - tt, 20 samples, mean plus 3 sigma
+     -
+     - 17.65
+     -
+     - at most 18
+     - mW
+
+The bias rows, which run on the schematic bias block, and the IIP3 stretch row are not part
+of these tables.
+
+.. figure:: img/lna_sparameters.png
+   :width: 100%
+
+   S21 and S11 at the five corners with the band shaded and the limits dashed, from
+   `signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners`,
+   extracted layout.
+
+.. figure:: img/lna_noise_figure.png
+   :width: 100%
+
+   Noise figure at the five corners, from the same run, extracted layout.
+
+.. figure:: img/lna_mismatch_s21.png
+   :width: 100%
+
+   S21 at 7.25 GHz over 20 mismatch samples at tt, from
+   `signoff sim signoff/lna.toml sp --corner tt --samples 20 --out build/datasheet/mismatch`,
+   extracted layout.
+
+Power-down and wake-up
+----------------------
+
+With en low the bias block turns every branch off, and every path from vdd to vss holds two
+devices off in series. The supply current is then leakage alone, 0.65 uA or less at 85 C over
+process and supply.
+
+When en rises, the reference starts and the three gate biases (vb1, vb3 and vbs) charge
+through their RC filters. A wake boost shorts the filter resistors for a fixed time after the
+rising edge, set by an 82 kohm and 1 pF delay. The output is within 1 dB of its
+settled amplitude 119.1 ns or less after the edge at every corner, against a limit of
+200 ns. The gate biases come within 1% of their operating points first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias line
+     - tt (ns)
+     - ss_cold (ns)
+     - ss_hot (ns)
+     - ff_cold (ns)
+     - ff_hot (ns)
+   * - vb1
+     - 48.3
+     - 79.9
+     - 83.1
+     - 28.1
+     - 34.1
+   * - vb3
+     - 46.0
+     - 96.5
+     - 96.2
+     - 25.3
+     - 21.9
+   * - vbs
+     - 45.0
+     - 72.6
+     - 74.9
+     - 25.1
+     - 36.0
+
+These times are printed in the post logs of the wake run above, on the extracted layout.
+
+The boost's delay capacitor is emptied within a few nanoseconds whenever en is low, so a
+power-down of any length is followed by a full boost. After 30 ns of power-down the output is
+within 1 dB 119.6 ns after en rises again (row rewake_short), and when en falls 40 ns into a
+wake-up and rises 20 ns later it is within 1 dB 125.7 ns after the last rising edge (row
+rewake_edge). Both are worst at ss_cold, in the rewake run above.
+
+.. figure:: img/lna_wake.png
+   :width: 100%
+
+   Wake-up at ss_cold, the slowest corner, with a -40 dBm tone at 7.25 GHz. The shaded bands
+   are 1 dB about the settled amplitude, and en rises at 20 ns. From
+   `signoff sim signoff/lna.toml wake --samples 0 --out build/datasheet/wake`, extracted layout.
+
+Supply coupling and decoupling
+------------------------------
+
+The macro shares its rail with the digital baseband. Its supply figures are given per volt of
+ripple at the board side of the vdd bond wire, which the benches drive from an ideal source
+through the 1 nH bond wire, with die vss returned through the 0.1 nH paddle. On the die, the
+decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with 200 ohm
+of rppd in series (about 103 pF and 14 ohm in all).
+
+The supply gain is the voltage from rf_out to die vss over the board-side ripple. It rises
+with frequency and is greatest at 1 GHz, -31.5 dB or lower at every corner, against a limit
+of -15 dB. The mixer's input port must be referred to die vss. The benches take it across the
+mixer model from rf_out to die vss, and the figure does not hold for a mixer referred to
+board ground, where the paddle's return adds to the signal path.
+
+The die rail stands 0.37 to 0.69 dB above the board-side ripple at its peak. A series-RC
+shunt behind an inductance lifts the rail a little below sqrt(2) f0 whatever its damping, so
+the project's 0 dB row die_vdd_peak is out of reach and stays unmet.
+
+The board must hold the board side of the bond wire at a low impedance from 1 MHz to 1 GHz
+with its own decoupling, because every supply figure here assumes an ideal source at that
+node. No board impedance was simulated. Inductance on the board in series with the bond wire
+adds to its 1 nH and moves the die rail's peak, and it is not covered by these figures.
+
+.. figure:: img/lna_supply_gain.png
+   :width: 100%
+
+   Supply gain at the five corners with the -15 dB limit dashed, from
+   `signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners`,
+   extracted layout.
+
+Inductors
+---------
+
+The five inductors are not drawn. circuits/inductor.sp models each as an L with a series R
+for a Q of 10 at 7.25 GHz (R = 2 pi f L / 10). The subcircuit inductors holds the five, and
+lna_open in circuits/lna.sp joins it to the core. The models hold no shunt capacitance or self-resonance. Q scales
+with frequency, from 8.3 at 6.0 GHz to 11.7 at 8.5 GHz. Inductors built for the macro must
+come close to these values, because every figure in this document was simulated with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - Between
+     - L (nH)
+     - Series R (ohm)
+   * - L_in
+     - x, vb1
+     - 0.83
+     - 3.78
+   * - L_d1
+     - a, vdd
+     - 1.2
+     - 5.47
+   * - L_pk
+     - pk1, pk2
+     - 0.5
+     - 2.28
+   * - L_d2
+     - b, vdd
+     - 1.8
+     - 8.20
+   * - L_out
+     - rf_out, vss
+     - 1.2
+     - 5.47
+
+Layout
+------
+
+lna_core measures 582.80 by 485.31 um (2.83e5 um2). `make layout` builds it into
+build/gds/lna_core.gds from the gdstk scripts in tools/layout/. The README gives it as clean
+in the kit's DRC deck and in LVS from `signoff run signoff/lna_core.toml`, which was not run
+for this document. That check does not run the density and antenna rules.
+
+Pins are labelled at the core's edge on the layers below. Positions run along the named edge
+from the lower left corner of the core, and match the labels of build/gds/lna_core.gds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - rf_in
+     - TopMetal1
+     - left
+     - 419.56 to 439.56
+   * - x
+     - Metal3
+     - left
+     - 398.86 to 406.46
+   * - fb
+     - Metal5
+     - left
+     - 453.11 to 461.11
+   * - vb1
+     - Metal4
+     - left
+     - 368.76 to 371.26
+   * - en
+     - Metal3
+     - left
+     - 202.34 to 204.34
+   * - a
+     - Metal3
+     - top
+     - 142.20 to 146.20
+   * - pk1
+     - Metal3
+     - top
+     - 185.02 to 193.02
+   * - pk2
+     - Metal3
+     - top
+     - 202.23 to 210.23
+   * - b
+     - Metal3
+     - top
+     - 224.77 to 228.77
+   * - rf_out
+     - Metal5
+     - right
+     - 406.76 to 412.76
+   * - vdd
+     - TopMetal1
+     - bottom, right
+     - 0 to 582.80 (bottom), 180.24 to 483.31 (right)
+   * - vss
+     - Metal5, Metal3
+     - bottom, left, right
+     - 0 to 582.80 (bottom, Metal5), 180.24 to 367.76 (left, Metal5), 181.44 to 367.76
+       (right, Metal3)
+
+The signal row runs along the top edge from C_in at the left to the buffer, so rf_in, x, fb
+and vb1 leave at the left and rf_out at the right. The bias block sits below the signal row
+and the decap strip fills the bottom of the core, where vdd and vss enter along the lower
+edge.
+
+.. figure:: img/lna_core_layout.png
+   :width: 100%
+
+   lna_core as drawn, rendered from build/gds/lna_core.gds by tools/layout/render.py.
+
+Model
+-----
+
+model/ is a Python model of the amplifier for records too long for transistors. At each
+corner the command bench model simulates the extracted core with its ports shorted, fits the
+port admittances of each stage and reads the ports' noise currents, then joins the stages,
+the five inductors and the fixture as two-ports and solves them over frequency. doc/design.rst
+(Model) gives the equations and the parameters.
+
+Run it from the project's root with `signoff sim signoff/lna.toml model --corner CORNER`. Each
+run folder then holds model.json, the fitted record of that corner, which
+`model.lna.Lna.from_json` reads back. Its methods s_parameters(f), nf_db(f) and
+supply_gain(f) give S11 and S21 with 50-ohm ports, the noise figure (6.0 to 8.5 GHz only) and
+the mixer-port voltage over the board-side ripple (100 kHz to 12.5 GHz). The model holds the
+enabled amplifier only, with no wake-up and no large signal.
+
+Its agreement with the same netlist on transistors, from `signoff sim signoff/lna.toml model
+--samples 0 --out build/pulse-trains`, extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Greatest difference over the five corners
+     - Limit
+   * - S21 at 7.25 GHz (model_s21)
+     - 0.26 dB (ff_cold)
+     - at most 1.0 dB
+   * - S21 over 6.0 to 8.5 GHz (model_s21_aim, stretch)
+     - 0.29 dB (ff_cold)
+     - aim 0.3 dB
+   * - noise figure over 6.0 to 8.5 GHz (model_nf_aim, stretch)
+     - 0.26 dB (ss_hot)
+     - aim 0.3 dB
+   * - S11 over 6.0 to 8.5 GHz
+     - 1.17 dB (ff_cold, near -16 dB at mid-band)
+     -
+   * - supply gain, greatest over 1 MHz to 1 GHz
+     - 0.17 dB (ff_cold)
+     -
+
+At 8.5 GHz, where S11 is worst, the model reads S11 0.22 to 0.48 dB lower than the
+transistors.
+
+Pulse trains
+------------
+
+`make pulse-trains` runs the model through 10^4 radar frames a corner, each an en burst of 32
+pulses with seeded levels and timing, with a seeded baseband ripple on the board side of the
+bond wire and the wake-up envelope of the wake bench at that corner. It ran once with seed 7.
+Over the five corners the ripple at the mixer port stayed at 1.44 mV peak or less, and a
+settled burst read 0.16 to 0.24 dB under S21 at 7.25 GHz because its spectrum spans the band.
+At ss_cold and ss_hot the bursts that start within the wake time (114 and 110 ns against the
+record's own tail, from wake records that were still integrated with gear) lose up to
+2.2 dB on their first pulses. The baseband must hold its first
+pulse 115 ns or more after en rises to avoid that loss at every corner. doc/design_notes.rst
+gives the table per corner.
+
+Linearity
+---------
+
+The stretch row iip3 (at least -10 dBm at tt) is not met. The two-tone intercept at 7.2 and
+7.3 GHz, from tones of -50 and -45 dBm, is -18.8 dBm at rf_out and -9.9 dBm at node b
+(`signoff sim signoff/lna.toml iip3 --corner tt`, extracted layout). The output follower sets
+it: its 2.5 mA into 50 ohm allows about 125 mV of peak swing, so the output intercept is near
+0 dBm and the input intercept is that less the gain of about 19 dB. Raising it to -10 dBm at
+full gain would take about five times the follower's current, far past the 18 mW power limit.
+A gain step ahead of the buffer would raise the intercept by the gain removed. About 9 dB of
+it would bring IIP3 near -10 dBm, where node b's own intercept then sets it, and would leave
+S21 near its 10 dB limit with a higher noise figure, which no bench here covers.
+
+Open rows
+---------
+
+signoff/pending lists every row that is not met, with its reason:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Limit or aim
+   * - die_vdd_peak (own row, out of reach after three recorded attempts)
+     - 0.37 to 0.69 dB
+     - at most 0 dB
+   * - iip3 (stretch)
+     - -18.8 dBm at tt
+     - at least -10 dBm
+   * - s11_aim and nf_aim (stretch, the design review's aims)
+     - S11 -8.99 dB (ss_cold), NF 4.68 dB (ss_hot)
+     - -10 dB and 4.4 dB
+   * - mismatch_power_spread (stretch)
+     - sigma(P)/P of 2.5% over 60 samples at tt, on the schematic
+     - 1.5%
+
+The stretch row mismatch_s21_spread is met, with a sigma of 0.28 dB for S21 at 7.25 GHz over
+20 samples at tt on the extracted layout, against the aim of 0.3 dB. The planted fault
+startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught
+on the extracted core and stays listed as a miss. The crossings of the ranges, run once on
+the schematic by `make crossings`, meet every locked row, but the own row bias_headroom
+misses at four of them (66 to 81 mV against 100 mV).

@@ -35,12 +35,17 @@ LVS. Every row below is simulated on its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` at the corners of
-signoff/lna.limits.toml, with the inductor models and the test fixture of benches/fixture.sp,
-on the capacitance-only extraction of the drawn lna_core unless the row says schematic.
-Mismatch rows use 20 fixed-seed samples at tt. The bias rows come from a deck that holds the
-schematic blocks alone. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction,
-with S21 of 15.49 dB or more on the core alone.
+The figures below are simulated on the capacitance-only extraction of the drawn lna_core,
+with the inductor models and the test fixture of benches/fixture.sp, at the corners of
+signoff/lna.limits.toml, unless the row says schematic. The rows of benches sp, noise, psr,
+pd, power (tt), loop, startup, wake, rewake_short, rewake_edge and model come from the
+`signoff sim` runs of `make plots` and `make pulse-trains`, and from
+`signoff sim signoff/lna.toml rewake_short rewake_edge --samples 0` (doc/datasheet.rst names
+each one). mismatch_power, iip3 and the bias rows come from the last whole
+`signoff run signoff/lna.toml`, with the same circuits. Mismatch rows use 20 fixed-seed
+samples at tt. The bias rows come from a deck that holds the schematic blocks alone.
+`signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, with S21 of 15.49 dB or
+more on the core alone.
 
 | Row | Figure | Limit | Worst | At | Bench | State |
 |---|---|---|---|---|---|---|
@@ -48,26 +53,35 @@ with S21 of 15.49 dB or more on the core alone.
 | nf | noise figure, greatest over the band | <= 5.0 dB | 4.68 dB | ss_hot | noise | met |
 | s11 | S11, greatest over the band | <= -8 dB | -8.99 dB | ss_cold | sp | met |
 | supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.5 dB | ss_hot | psr | met |
-| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 124.2 ns | ss_cold | wake | met |
+| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 119.1 ns | ss_cold | wake | met |
 | pd_current | power-down current at 85 C | <= 2 uA | 0.65 uA | ff, 1.32 V | pd | met |
 | power | power at tt, enabled, no signal | <= 18 mW | 16.64 mW | tt | power | met |
-| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.19 dB | tt | wake | met |
-| function | the same at every corner | >= 10 dB | 17.42 dB | ss_hot | wake | met |
+| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.33 dB | tt | wake | met |
+| function | the same at every corner | >= 10 dB | 17.57 dB | ss_hot | wake | met |
 | stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.168 | ss_hot | sp | met |
 | loop_margin | phase margin of the input loop, input open | >= 45 deg | 94.2 deg | ff_cold | loop | met |
 | startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
 | mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 18.58 dB | tt | sp | met |
 | mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.65 mW | tt | power | met |
-| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | not built |  | model | pending |
-| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.31 dB | ss_cold | wake | met |
-| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 124.8 ns | ss_cold | rewake_short | met |
-| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 131.3 ns | ss_cold | rewake_edge | met |
+| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.26 dB | ff_cold | model | met |
+| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.17 dB | ss_cold | wake | met |
+| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 119.6 ns | ss_cold | rewake_short | met |
+| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 125.7 ns | ss_cold | rewake_edge | met |
 | bias_headroom (own row) | least V_DS - V_DSsat of the saturated devices, schematic | >= 100 mV | 104.6 mV | ff_hot | bias | met |
 | bias_iref (own row) | reference current, schematic | 40 to 60 uA | 46.2 uA | ss_cold | bias | met |
 | m1_replica (own row) | M1's current over 19 times its replica's, less one, schematic | -5 to 5 % | 2.07 % | ss_hot | bias | met |
 | die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.69 dB | ss_hot | psr | out of reach, three attempts recorded |
 | iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -18.8 dBm | tt | iip3 | unmet, gates nothing |
 | nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.91 dB | tt | noise | met |
+| model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 15.53 dB | ss_hot | model | met |
+| model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -9.35 dB | ss_cold | model | met |
+| model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.81 dB | ss_hot | model | met |
+| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.29 dB | ff_cold | model | met |
+| model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.26 dB | ss_hot | model | met |
+| s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -8.99 dB | ss_cold | sp | unmet, gates nothing |
+| nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.68 dB | ss_hot | noise | unmet, gates nothing |
+| mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.28 dB | tt | sp | met |
+| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.025 (60 samples, schematic) | tt | power | unmet, gates nothing |
 
 ## Use
 
@@ -76,16 +90,26 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, builds the gm/ID tables and the layout of lna_core, and runs every bench at the typical corner on the extracted core (the main job) |
-| `make test` | installs the Python packages and runs the tests of the measurement code and the sizing script |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model, the pulse trains, the plots and the sizing script |
+
+`make typical` runs every bench even where one misses a row, then names the benches whose
+`signoff sim` exited non-zero and exits non-zero itself. It does so today for psr, whose
+die_vdd_peak row is out of reach (signoff/pending).
 
 `make layout` builds build/gds/lna_core.gds from the scripts in tools/layout/, generating the
 kit's PCells through KLayout on the first run. `make signoff` runs the whole sign-off:
-`signoff run signoff/lna.toml` over every corner, mismatch and the planted start-up fault on
-the extracted core, then `signoff run signoff/lna_core.toml` for DRC, LVS, extraction, the
-core's own S21 row and the planted layout fault. `make crossings` runs the shortest benches
-once at the crossings of the supply, temperature and process ranges (signoff/crossings/),
-outside CI; its results are in doc/design_notes.rst. `klayout -zz -r tools/layout/render.py`
-redraws doc/img/lna_core_layout.png from the built GDS.
+`signoff run signoff/lna.toml` over every corner, mismatch, the model and the planted faults
+on the extracted core, then `signoff run signoff/lna_core.toml` for DRC, LVS, extraction, the
+core's own S21 row and the planted layout fault. Outside CI, `make crossings` runs the
+shortest benches once at the crossings of the supply, temperature and process ranges
+(signoff/crossings/), `make pulse-trains` runs 10^4 radar frames a corner through the model,
+and `make plots` runs the datasheet's benches and draws its figures into doc/img/ with
+tools/plots.py. Their results are in doc/design_notes.rst and doc/datasheet.rst.
+`klayout -zz -r tools/layout/render.py` redraws doc/img/lna_core_layout.png from the built GDS.
+
+The model (model/, doc/design.rst) runs as the command bench model:
+`signoff sim signoff/lna.toml model --corner tt` fits it to the extracted core and prints its
+S21, S11, NF and supply gain beside the transistors'. The datasheet is doc/datasheet.rst.
 
 ## Required tools
 
@@ -106,10 +130,12 @@ redraws doc/img/lna_core_layout.png from the built GDS.
 | circuits/ | one subcircuit a block (doc/design.rst lists them) |
 | benches/ | the ngspice decks, the fixture and post.py, which turns each run's data into figures |
 | measure/ | the measurement library used by post.py (envelope, settling, IIP3, loop gain, S-parameters, noise figure) |
+| model/ | the Python model: its decks and bench, the nodal two-port network, and the pulse trains |
+| tools/plots.py | the datasheet's figures, from the runs of `make plots` |
 | tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
 | tools/layout/ | one gdstk script a block, lna_core.py that assembles the core, kit.py (PCells, taps, vias, fingered MOS) and render.py |
-| signoff/ | lna.toml (benches, cells, fault), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/ and pending |
+| signoff/ | lna.toml (benches, cells, faults), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/ and pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design.rst, design_review.rst, design_notes.rst, and img/ with the picture of the layout |
+| doc/ | datasheet.rst, design.rst, design_review.rst, design_notes.rst, and img/ with the datasheet's plots and the picture of the layout |
 
 Open rows and parts not built yet are listed in signoff/pending, which CI prints.

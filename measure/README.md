@@ -31,8 +31,9 @@ The post scripts of the benches reduce each ngspice run to figures with this pac
 | `intercept` | `iip3_dbm(t, v, f1, f2, t_start, t_stop, p_in_dbm)` | lower of the two IIP3 sides in dBm |
 | `loop` | `tian_loop_gain(v1, i1, v2, i2)` | complex loop gain T |
 | `loop` | `phase_margin_deg(freq, T)` | least phase margin in degrees |
-| `bias` | `bias_ratio(i_op, i_ramp, i_edge, i_min)` | the ratio to i_op lying farther from 1 |
+| `bias` | `bias_ratio(i_op, i_ramp, i_edge, i_design)` | the ratio to the running current lying farther from 1, the running current being i_op, or i_design where i_op is under half of it |
 | `bias` | `power_mw(vdd, i_supply, i_ref, i_ref_design)` | supply power in mW |
+| `checks` | `envelope_pair(t_name, t, amp_name, amp)` | an envelope's time and amplitude, checked |
 | `report` | `figure_line(name, value)`, `print_figure(name, value)` | the line `name = value` with 6 significant digits |
 
 Band functions use the simulated points between f_lo and f_hi and need at least 3 of them. The band must lie inside the swept range.
