@@ -680,7 +680,7 @@ signoff/pending lists every row that is not met, with its reason:
      - S11 -8.99 dB (ss_cold), NF 4.68 dB (ss_hot)
      - -10 dB and 4.4 dB
    * - mismatch_power_spread (stretch)
-     - sigma(P)/P of 2.5% over 60 samples at tt, on the schematic
+     - sigma(P)/P of 2.1% over 20 samples at tt, from `signoff run signoff/lna.toml`
      - 1.5%
 
 The stretch row mismatch_s21_spread is met, with a sigma of 0.28 dB for S21 at 7.25 GHz over

@@ -81,7 +81,7 @@ more on the core alone.
 | s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -8.99 dB | ss_cold | sp | unmet, gates nothing |
 | nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.68 dB | ss_hot | noise | unmet, gates nothing |
 | mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.28 dB | tt | sp | met |
-| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.025 (60 samples, schematic) | tt | power | unmet, gates nothing |
+| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.021 | tt | power | unmet, gates nothing |
 
 ## Use
 
