@@ -20,12 +20,12 @@ SOURCE_OHM = 50.0
 
 # -40 dbm available from 50 ohm
 WAKE_EMF_V = 6.3246e-3
-WAKE_EVENT_S = 20e-9
+WAKE_EVENT_S = 5e-9
 WAKE_HOLD_S = 60e-9
 
 # last enable edge of each rewake record
-REWAKE_SHORT_EVENT_S = 50e-9
-REWAKE_EDGE_EVENT_S = 80e-9
+REWAKE_SHORT_EVENT_S = 35e-9
+REWAKE_EDGE_EVENT_S = 65e-9
 
 # two tones each, 5 dB apart and low enough for a 3:1 slope
 TONE_LEVELS_DBM = {"low.dat": -50.0, "high.dat": -45.0}

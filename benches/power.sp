@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save i(vsupply) v(xcore.xbias.vres) v(vss)
-tran 0.1n 300n
+tran 0.5n 300n
 let idd = -i(vsupply)
 let vref = v(xcore.xbias.vres) - v(vss)
 wrdata power.dat idd vref

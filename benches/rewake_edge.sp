@@ -5,8 +5,8 @@ xdut rf_in rf_out en vdd vss lna
 
 vsupply vdd_board 0 {vdd}
 
-* from power-down: high at 20 ns, low at 60 ns inside the boost, high at 80 ns
-ven en_pwl 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd})
+* from power-down: high at 5 ns, low at 45 ns inside the boost, high at 65 ns
+ven en_pwl 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd} 45n {vdd} 45.1n 0 65n 0 65.1n {vdd})
 
 * -40 dbm available from 50 ohm is 6.3246 mv of emf amplitude
 vsource source 0 dc 0 ac 1 sin(0 6.3246m 7.25e9)
@@ -28,7 +28,7 @@ let gain_ac = v(rf_out) - v(vss)
 wrdata ac.dat gain_ac
 
 save v(rf_out) v(vss)
-tran 6p 350n 0 6p
+tran 6.8p 335n 0 6.8p
 let out = v(rf_out) - v(vss)
 wrdata edge.dat out
 .endc

@@ -5,8 +5,8 @@ xdut rf_in rf_out en vdd vss lna
 
 vsupply vdd_board 0 {vdd}
 
-* enabled, low from 20 to 50 ns; the record holds the 200 ns limit and 60 ns after it
-ven en_pwl 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.1n 0 50n 0 50.1n {vdd})
+* enabled, low from 5 to 35 ns; the record holds the 200 ns limit and 60 ns after it
+ven en_pwl 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 35n 0 35.1n {vdd})
 
 * -40 dbm available from 50 ohm is 6.3246 mv of emf amplitude
 vsource source 0 dc 0 ac 1 sin(0 6.3246m 7.25e9)
@@ -28,7 +28,7 @@ let gain_ac = v(rf_out) - v(vss)
 wrdata ac.dat gain_ac
 
 save v(rf_out) v(vss)
-tran 6p 320n 0 6p
+tran 6.8p 305n 0 6.8p
 let out = v(rf_out) - v(vss)
 wrdata short.dat out
 .endc

@@ -5,18 +5,18 @@
 xi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; drives enb and the switch gates
 xi1n1 enb en enbstack vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked, off in power-down
 xi1n2 enbstack en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked, off in power-down
-xi2p1 enh enb enhstack vdd sg13_lv_pmos w=48u l=0.13u ng=8 ; 0.9 pf rise under 1 ns at ss_cold
-xi2p2 enhstack enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 ; stacked, off in power-down
-xi2n enh enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 0.9 pf fall under 1 ns
+xi2p1 enh enb enhstack vdd sg13_lv_pmos w=48u l=0.13u ng=4 ; 0.9 pf rise under 1 ns at ss_cold, fingers of 12 um
+xi2p2 enhstack enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=4 ; stacked, off in power-down
+xi2n enh enb vss vss sg13_lv_nmos w=20u l=0.13u ng=1 ; 0.9 pf fall under 1 ns
 
 * beta multiplier, 50 ua per branch
 * the two nmos differ in length, so their threshold difference sets most of the
 * voltage across xrb. this holds the current within -8% to +7% over the corners,
 * where equal lengths (constant gm) gave about -27% to +43%.
-xms1 core1 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch, same drop per unit as every mirror
+xms1 core1 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; switch, same drop per unit as every mirror
 xmp1 ngate pgate core1 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; 2.5 ua/um, gm/id 9.5, four mirror units of 5/0.5
 xmn1 ngate ngate vss vss sg13_lv_nmos w=20u l=0.18u ng=4 ; 2.5 ua/um, gm/id 18, high threshold side, area for 1% of reference
-xms2 core2 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch
+xms2 core2 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; switch
 xmp2 pgate pgate core2 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; mirror diode, 2.5 ua/um
 xmf2 pgate enh core3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; second off device under xmn2 in power-down
 xmn2 core3 ngate vres vss sg13_lv_nmos w=220u l=2u ng=44 ; same w/l as xmn1, gm/id 20, low threshold side
@@ -36,18 +36,18 @@ xsf2 kickstack enh vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked footer
 * xm1c holds replica1 at vdd less the cascode gate-source voltage, as m1c does for m1.
 * xmx reads the cascode drain and steers current away from gate1 until xm1r carries
 * exactly its mirror current, so the replica sees m1's drain voltage and not gate1.
-xms3 sense enb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; switch
+xms3 sense enb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5 ; switch
 xmp3 cascode pgate sense vdd sg13_lv_pmos w=125u l=0.5u ng=25 ; 25 units, 0.3125 ma
 xm1c cascode enh replica1 vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m1c replica, 62.5 ua/um as m1c, so replica1 sits at d1
 xcx vdd cascode cap_cmim w=28u l=28u ; dominant pole of the sense loop
 xpux cascode enh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds xmx off in power-down
 
 * vb1 driver
-xms4 drive enb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=12 ; switch
+xms4 drive enb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=6 ; switch
 xmp4 gate1 pgate drive vdd sg13_lv_pmos w=180u l=0.5u ng=36 ; 36 units, 0.45 ma, charges the vb1 decoupling
 xmh gate1 gate1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; diode as m1, 15.6 ua/um at tt
-xmxs steersource enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; switch
-xmx steer cascode steersource vdd sg13_lv_pmos w=100u l=0.5u ng=20 ; gm/id 19, splits the headroom of xmp3 and xm1c
+xmxs steersource enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ; switch
+xmx steer cascode steersource vdd sg13_lv_pmos w=100u l=0.5u ng=10 ; gm/id 19, splits the headroom of xmp3 and xm1c
 xmy steer steer vss vss sg13_lv_nmos w=4u l=0.25u ng=1 ; 8 ua/um
 xmz gate1 steer vss vss sg13_lv_nmos w=16u l=0.25u ng=4 ; 4x, 80 to 210 ua over the corners
 xpny steer enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
@@ -56,13 +56,13 @@ xrf1 gate1 vb1 vss rppd w=0.5u l=8u ; 4.2 kohm, 4 mhz with the 9 pf on vb1
 xcf1 vb1 vss cap_cmim w=63u l=63u ; 6.0 pf, rf ground of the input choke
 xpnv1 vb1 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; power-down pull-down
 xrbb gate1 boost1 vss rppd w=2u l=2.8u ; 400 ohm, keeps the sense loop damped with the cap on gate1
-xbp1 vb1 boostb boost1 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; boost switch, upper half of the swing
-xbn1 vb1 boost boost1 vss sg13_lv_nmos w=16u l=0.5u ng=4 ; boost switch, lower half
-xbq1 vb1 boost vb1 vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; half-size dummy, takes back the charge of xbp1
-xbm1 vb1 boostb vb1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; half-size dummy for xbn1
+xbp1 vb1 boostb boost1 vdd sg13_lv_pmos w=60u l=0.5u ng=6 ; boost switch, upper half of the swing
+xbn1 vb1 boost boost1 vss sg13_lv_nmos w=16u l=0.5u ng=2 ; boost switch, lower half
+xbq1 vb1 boost vb1 vdd sg13_lv_pmos w=30u l=0.5u ng=3 ; half-size dummy, takes back the charge of xbp1
+xbm1 vb1 boostb vb1 vss sg13_lv_nmos w=8u l=0.5u ng=1 ; half-size dummy for xbn1
 
 * vb3 replica
-xms5 source3 enb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; switch
+xms5 source3 enb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3 ; switch
 xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 units, 0.1875 ma
 xm3r_1 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m3/16 in two, 18.75 ua/um, gm/id 10.7
 xm3r_2 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -70,18 +70,18 @@ xpng3 gate3 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
 xrf3 gate3 vb3 vss rppd w=0.5u l=8u ; 4.2 kohm, 9 mhz with 4 pf
 xcf3 vb3 vss cap_cmim w=52u l=52u ; 4.1 pf
 xpnv3 vb3 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
-xbp3 vb3 boostb gate3 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; boost switch
+xbp3 vb3 boostb gate3 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; boost switch
 xbn3 vb3 boost gate3 vss sg13_lv_nmos w=10u l=0.13u ng=2 ; boost switch
-xbq3 vb3 boost vb3 vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; dummy
+xbq3 vb3 boost vb3 vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; dummy
 xbm3 vb3 boostb vb3 vss sg13_lv_nmos w=5u l=0.13u ng=1 ; dummy
 
 * vbs replica
-* xrls lowers the replica drain by about 0.12 v toward the sinks' 0.35 v.
-xms6 source6 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch
-xmp6 gatesink pgate source6 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; 4 units, 0.05 ma
-xrls gatesink sinkdrain vss rppd w=0.5u l=3.2u ; 1.7 kohm, tracks xrb, leaves xmsr 100 mv at ff_hot
-xmsr sinkdrain gatesink sinkfoot vss sg13_lv_nmos w=5u l=0.25u ng=1 ; sink/20, 10 ua/um, gm/id 12
-xmsf sinkfoot enh vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; footer replica
+* xrls lowers the replica drain by about 0.07 v toward the sinks' 0.35 v.
+xms6 source6 enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; switch
+xmp6 gatesink pgate source6 vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; 8 units, 0.1 ma
+xrls gatesink sinkdrain vss rppd w=1u l=2.5u ; 0.71 kohm, tracks xrb, leaves xmsr 100 mv at ff_hot
+xmsr sinkdrain gatesink sinkfoot vss sg13_lv_nmos w=10u l=0.25u ng=1 ; one sink finger, 10 ua/um, gm/id 12
+xmsf sinkfoot enh vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; footer replica
 xpngs gatesink enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
 xrfs gatesink vbs vss rppd w=0.5u l=8u ; 4.2 kohm, 19 mhz with 2 pf
 xcfs vbs vss cap_cmim w=36u l=36u ; 2.0 pf

@@ -21,8 +21,8 @@ xccg cg vss cap_cmim w=36u l=36u ; 2.0 pf
 
 * follower and its sink
 xm2 vdd a f vss sg13_lv_nmos w=50u l=0.13u ng=10 ; 1 ma, 20 ua/um, gm/id 10.5
-xm2s f vbs s2 vss sg13_lv_nmos w=100u l=0.25u ng=20 ; 10 ua/um, gm/id 12.1, vdsat 0.16 v
-xm2f s2 enh vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ; footer, triode, under 50 mv
+xm2s f vbs s2 vss sg13_lv_nmos w=100u l=0.25u ng=10 ; 10 ua/um, gm/id 12.1, vdsat 0.16 v, fingers of 10 um as xmsr
+xm2f s2 enh vss vss sg13_lv_nmos w=100u l=0.13u ng=10 ; footer, triode, under 50 mv, fingers of 10 um
 
 * feedback to the gate
 xrf f nf vss rppd w=2.5u l=3.0u ; 340 ohm, r_f + 1/gm2 = r_s (1 + a2 a1) at the higher a1

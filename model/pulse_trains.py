@@ -40,8 +40,8 @@ PAD_S = 400e-9
 RECORD_STEP_S = 200e-9
 CHUNK_FRAMES = 64
 
-# wake record
-WAKE_EDGE_S = 20e-9
+# wake record, en rising as in benches/wake.sp
+WAKE_EDGE_S = 5e-9
 SETTLED_WINDOW_S = 30e-9
 WAKE_TOL_DB = 1.0
 

@@ -81,14 +81,14 @@ def write_tone(path, t, amp):
 
 
 def write_wake_run(folder, error_db):
-    """A wake record: enable at 20 ns, tone on from 25 ns with a bias error of error_db(t)."""
+    """A wake record: tone on 5 ns after enable, with a bias error of error_db(t)."""
     gain = 6.0
     emf = post.WAKE_EMF_V
     settled = gain * emf
     t = np.arange(0.0, 400e-9, 1.0 / (7.25e9 * 100))
-    amp = np.where(t < 25e-9, 0.0, settled * 10 ** (-error_db(t) / 20))
+    amp = np.where(t < post.WAKE_EVENT_S + 5e-9, 0.0, settled * 10 ** (-error_db(t) / 20))
     out = amp * np.sin(2 * np.pi * 7.25e9 * t)
-    bias = np.where(t < 20e-9, 0.0, 0.6)
+    bias = np.where(t < post.WAKE_EVENT_S, 0.0, 0.6)
     with open(folder / "wake.dat", "w") as file:
         file.write(" time out vb1 vb3 vbs enh\n")
         for row in zip(t, out, bias, bias, bias, bias):
@@ -117,7 +117,7 @@ def test_wake_drifting_tail_is_timed_against_the_reference(tmp_path, capsys):
     write_wake_run(tmp_path, lambda t: np.where(t < 100e-9, 2.0, 2.0 * np.exp(-(t - 100e-9) / 300e-9)))
     post.post_wake(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["settle_ns"] == pytest.approx(308.0 - 20.0, abs=3.0)
+    assert found["settle_ns"] == pytest.approx(308.0 - post.WAKE_EVENT_S * 1e9, abs=3.0)
     assert found["tail_error_db"] == pytest.approx(0.79, abs=0.03)
 
 
@@ -125,7 +125,7 @@ def write_rewake_run(folder, short_on_s, edge_on_s):
     """Both rewake records, each with the tone back at full amplitude from the given time."""
     gain = 6.0
     settled = gain * post.WAKE_EMF_V
-    for name, end, on in (("short.dat", 320e-9, short_on_s), ("edge.dat", 350e-9, edge_on_s)):
+    for name, end, on in (("short.dat", 305e-9, short_on_s), ("edge.dat", 335e-9, edge_on_s)):
         t = np.arange(0.0, end, 1.0 / (7.25e9 * 100))
         write_tone(folder / name, t, np.where(t < on, 0.0, settled))
     (folder / "ac.dat").write_text(" frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % gain)

@@ -188,7 +188,7 @@ def test_summary_text_names_corner_and_source():
 def test_envelope_from_wake_record(tmp_path):
     step = 6e-12
     t = np.arange(0.0, 150e-9 + step / 2, step)
-    amplitude = 0.05 * np.clip((t - 20e-9) / 50e-9, 0.0, 1.0)
+    amplitude = 0.05 * np.clip((t - pt.WAKE_EDGE_S) / 50e-9, 0.0, 1.0)
     out = amplitude * np.sin(2 * np.pi * pt.CENTRE_HZ * t + 0.4) + 0.3
     path = tmp_path / "wake.dat"
     write_wake(path, ["time", "out", "vb1"], [t, out, np.full_like(t, 0.5)])

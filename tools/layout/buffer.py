@@ -8,9 +8,9 @@ import kit
 
 # instance: kind, w, l, ng (cmim: w, l)
 DEVICES = {
-    "xm5": ("nmos", 190, 0.13, 38),
-    "xm6": ("nmos", 250, 0.25, 50),
-    "xm6f": ("nmos", 250, 0.13, 50),
+    "xm5": ("nmos", 190, 0.13, 19),
+    "xm6": ("nmos", 250, 0.25, 25),
+    "xm6f": ("nmos", 250, 0.13, 10),
     "xcout": ("cmim", 20, 20),
 }
 
