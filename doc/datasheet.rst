@@ -7,8 +7,8 @@ the mixer and runs from a 1.2 V rail shared with the digital baseband. Between r
 it sleeps with en low, drawing leakage alone, and it returns to full gain within a bounded
 time after en rises. The drawn core, lna_core, holds every transistor, resistor and
 capacitor. The five inductors are placed outside it and are models here. Over the five
-corners the extracted layout gives 15.49 dB or more of S21 and a noise figure of 4.68 dB or
-less across the band, 16.64 mW at tt, and a wake-up of 119.1 ns or less (runs and limits under
+corners the extracted layout gives 15.70 dB or more of S21 and a noise figure of 4.67 dB or
+less across the band, 16.74 mW at tt, and a wake-up of 116.7 ns or less (runs and limits under
 Electrical characteristics).
 
 Every figure in this document comes from an extracted layout unless it says otherwise. The
@@ -193,64 +193,64 @@ on the extracted layout.
      - Unit
    * - S21 (s21)
      - least over 6.0 to 8.5 GHz
-     - 15.49
-     - 17.56
-     - 18.90
+     - 15.70
+     - 17.71
+     - 19.03
      - at least 10
      - dB
    * - noise figure (nf)
      - greatest over 6.0 to 8.5 GHz, from .noise
      - 3.32
      - 3.91
-     - 4.68
+     - 4.67
      - at most 5.0
      - dB
    * - S11 (s11)
      - greatest over 6.0 to 8.5 GHz
-     - -10.35
-     - -9.72
-     - -8.99
+     - -10.18
+     - -9.57
+     - -8.87
      - at most -8
      - dB
    * - supply gain (supply_gain)
      - rf_out to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - -34.89
-     - -33.14
-     - -31.54
+     - -34.76
+     - -33.01
+     - -31.40
      - at most -15
      - dB
    * - die rail peak (die_vdd_peak, own row)
      - vdd to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - 0.37
-     - 0.37
-     - 0.69
+     - 0.38
+     - 0.38
+     - 0.71
      - at most 0, unmet and out of reach
      - dB
    * - power-down current (pd_current)
      - en low, 85 C, supply 1.08, 1.2 and 1.32 V
-     - 0.018
-     - 0.138
-     - 0.653
+     - 0.024
+     - 0.185
+     - 0.846
      - at most 2
      - uA
    * - power (power)
      - enabled, no signal, tt only
      -
-     - 16.64
+     - 16.74
      -
      - at most 18
      - mW
    * - stability factor mu (stability)
      - Edwards-Sinsky, least over 1 to 30 GHz
-     - 1.168
-     - 1.195
-     - 1.221
+     - 1.175
+     - 1.203
+     - 1.229
      - at least 1
      -
    * - loop phase margin (loop_margin)
      - input stage's feedback loop, input port open
-     - 94.2
-     - 120.3
+     - 93.4
+     - 118.9
      - 154.9
      - at least 45
      - deg
@@ -282,23 +282,23 @@ power-down.
      - Unit
    * - wake-up time (wake)
      - en rising to the output within 1 dB of its settled amplitude
-     - 54.1
-     - 76.0
-     - 119.1
+     - 53.1
+     - 75.1
+     - 116.7
      - at most 200
      - ns
    * - transient gain (function_tt, function)
      - settled tone, source EMF to rf_out into 50 ohm
-     - 17.57
-     - 19.33
-     - 20.63
+     - 17.79
+     - 19.54
+     - 20.82
      - at least 10
      - dB
    * - wake tail (wake_tail, own row)
      - last 30 ns of the record against the settled amplitude from .ac
-     - 0.080
-     - 0.105
-     - 0.173
+     - 0.084
+     - 0.109
+     - 0.177
      - at most 0.5
      - dB
 
@@ -318,19 +318,17 @@ extracted layout, with 20 fixed-seed mismatch samples at tt and no trim.
      - Limit
      - Unit
    * - S21 at 7.25 GHz (mismatch_s21)
-     - 18.96
-     - 19.42
-     - 19.88
-     - 0.281
-     - 18.58
+     - 18.99
+     - 19.53
+     - 19.92
+     - 0.269
+     - 18.73
      - at least 10, mean less 3 sigma
      - dB
 
-The rewake rows come from
-`signoff sim signoff/lna.toml rewake_short rewake_edge --samples 0 --out build/datasheet/rewake`,
-on the extracted layout. The power over mismatch was not run for this document. Its value is
-that of the last whole `signoff run signoff/lna.toml` as given in the README, on the
-extracted layout, with the same circuits.
+The rewake rows and the power over mismatch were not run for this document. Their values
+are those of the `signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc, as
+given in the README, on the extracted layout, with the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -344,22 +342,22 @@ extracted layout, with the same circuits.
      - Unit
    * - wake after a short power-down (rewake_short, own row)
      - en low for 30 ns, then high, to within 1 dB
-     - 53.7
-     - 76.5
-     - 119.6
+     - 52.8
+     - 75.4
+     - 117.2
      - at most 200
      - ns
    * - wake after an en edge during wake-up (rewake_edge, own row)
      - en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB
-     - 54.1
-     - 78.3
-     - 125.7
+     - 53.1
+     - 77.2
+     - 122.6
      - at most 200
      - ns
    * - power over mismatch (mismatch_power)
      - tt, 20 samples, mean plus 3 sigma
      -
-     - 17.65
+     - 17.68
      -
      - at most 18
      - mW
@@ -390,13 +388,13 @@ Power-down and wake-up
 ----------------------
 
 With en low the bias block turns every branch off, and every path from vdd to vss holds two
-devices off in series. The supply current is then leakage alone, 0.65 uA or less at 85 C over
+devices off in series. The supply current is then leakage alone, 0.85 uA or less at 85 C over
 process and supply.
 
 When en rises, the reference starts and the three gate biases (vb1, vb3 and vbs) charge
 through their RC filters. A wake boost shorts the filter resistors for a fixed time after the
 rising edge, set by an 82 kohm and 1 pF delay. The output is within 1 dB of its
-settled amplitude 119.1 ns or less after the edge at every corner, against a limit of
+settled amplitude 116.7 ns or less after the edge at every corner, against a limit of
 200 ns. The gate biases come within 1% of their operating points first:
 
 .. list-table::
@@ -409,37 +407,37 @@ settled amplitude 119.1 ns or less after the edge at every corner, against a lim
      - ff_cold (ns)
      - ff_hot (ns)
    * - vb1
-     - 48.3
-     - 79.9
-     - 83.1
-     - 28.1
-     - 34.1
+     - 39.7
+     - 69.7
+     - 72.4
+     - 36.4
+     - 29.0
    * - vb3
-     - 46.0
-     - 96.5
-     - 96.2
-     - 25.3
+     - 45.9
+     - 96.4
+     - 96.1
+     - 26.2
      - 21.9
    * - vbs
      - 45.0
-     - 72.6
-     - 74.9
-     - 25.1
-     - 36.0
+     - 42.4
+     - 48.1
+     - 35.4
+     - 37.7
 
 These times are printed in the post logs of the wake run above, on the extracted layout.
 
 The boost's delay capacitor is emptied within a few nanoseconds whenever en is low, so a
 power-down of any length is followed by a full boost. After 30 ns of power-down the output is
-within 1 dB 119.6 ns after en rises again (row rewake_short), and when en falls 40 ns into a
-wake-up and rises 20 ns later it is within 1 dB 125.7 ns after the last rising edge (row
-rewake_edge). Both are worst at ss_cold, in the rewake run above.
+within 1 dB 117.2 ns after en rises again (row rewake_short), and when en falls 40 ns into a
+wake-up and rises 20 ns later it is within 1 dB 122.6 ns after the last rising edge (row
+rewake_edge). Both are worst at ss_cold, in the CI run named above.
 
 .. figure:: img/lna_wake.png
    :width: 100%
 
    Wake-up at ss_cold, the slowest corner, with a -40 dBm tone at 7.25 GHz. The shaded bands
-   are 1 dB about the settled amplitude, and en rises at 20 ns. From
+   are 1 dB about the settled amplitude, and en rises at 5 ns. From
    `signoff sim signoff/lna.toml wake --samples 0 --out build/datasheet/wake`, extracted layout.
 
 Supply coupling and decoupling
@@ -452,12 +450,12 @@ decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each
 of rppd in series (about 103 pF and 14 ohm in all).
 
 The supply gain is the voltage from rf_out to die vss over the board-side ripple. It rises
-with frequency and is greatest at 1 GHz, -31.5 dB or lower at every corner, against a limit
+with frequency and is greatest at 1 GHz, -31.4 dB or lower at every corner, against a limit
 of -15 dB. The mixer's input port must be referred to die vss. The benches take it across the
 mixer model from rf_out to die vss, and the figure does not hold for a mixer referred to
 board ground, where the paddle's return adds to the signal path.
 
-The die rail stands 0.37 to 0.69 dB above the board-side ripple at its peak. A series-RC
+The die rail stands 0.38 to 0.71 dB above the board-side ripple at its peak. A series-RC
 shunt behind an inductance lifts the rail a little below sqrt(2) f0 whatever its damping, so
 the project's 0 dB row die_vdd_peak is out of reach and stays unmet.
 
@@ -513,7 +511,7 @@ come close to these values, because every figure in this document was simulated 
 Layout
 ------
 
-lna_core measures 582.80 by 485.31 um (2.83e5 um2). `make layout` builds it into
+lna_core measures 582.80 by 521.91 um (3.04e5 um2). `make layout` builds it into
 build/gds/lna_core.gds from the gdstk scripts in tools/layout/. The README gives it as clean
 in the kit's DRC deck and in LVS from `signoff run signoff/lna_core.toml`, which was not run
 for this document. That check does not run the density and antenna rules.
@@ -531,19 +529,19 @@ from the lower left corner of the core, and match the labels of build/gds/lna_co
    * - rf_in
      - TopMetal1
      - left
-     - 419.56 to 439.56
+     - 446.16 to 466.16
    * - x
      - Metal3
      - left
-     - 398.86 to 406.46
+     - 425.46 to 433.06
    * - fb
      - Metal5
      - left
-     - 453.11 to 461.11
+     - 489.71 to 497.71
    * - vb1
      - Metal4
      - left
-     - 368.76 to 371.26
+     - 395.36 to 397.86
    * - en
      - Metal3
      - left
@@ -567,15 +565,15 @@ from the lower left corner of the core, and match the labels of build/gds/lna_co
    * - rf_out
      - Metal5
      - right
-     - 406.76 to 412.76
+     - 458.76 to 464.76
    * - vdd
      - TopMetal1
      - bottom, right
-     - 0 to 582.80 (bottom), 180.24 to 483.31 (right)
+     - 0 to 582.80 (bottom), 180.24 to 519.91 (right)
    * - vss
      - Metal5, Metal3
      - bottom, left, right
-     - 0 to 582.80 (bottom, Metal5), 180.24 to 367.76 (left, Metal5), 181.44 to 367.76
+     - 0 to 582.80 (bottom, Metal5), 180.24 to 394.36 (left, Metal5), 181.44 to 394.36
        (right, Metal3)
 
 The signal row runs along the top edge from C_in at the left to the buffer, so rf_in, x, fb
@@ -604,8 +602,10 @@ supply_gain(f) give S11 and S21 with 50-ohm ports, the noise figure (6.0 to 8.5 
 the mixer-port voltage over the board-side ripple (100 kHz to 12.5 GHz). The model holds the
 enabled amplifier only, with no wake-up and no large signal.
 
-Its agreement with the same netlist on transistors, from `signoff sim signoff/lna.toml model
---samples 0 --out build/pulse-trains`, extracted layout:
+Its agreement with the same netlist on transistors, extracted layout: the first three rows
+from the `signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc, the last
+two from `signoff sim signoff/lna.toml model --samples 0 --out build/pulse-trains` on the core
+as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst:
 
 .. list-table::
    :header-rows: 1
@@ -614,10 +614,10 @@ Its agreement with the same netlist on transistors, from `signoff sim signoff/ln
      - Greatest difference over the five corners
      - Limit
    * - S21 at 7.25 GHz (model_s21)
-     - 0.26 dB (ff_cold)
+     - 0.27 dB (ff_cold)
      - at most 1.0 dB
    * - S21 over 6.0 to 8.5 GHz (model_s21_aim, stretch)
-     - 0.29 dB (ff_cold)
+     - 0.296 dB (ff_cold)
      - aim 0.3 dB
    * - noise figure over 6.0 to 8.5 GHz (model_nf_aim, stretch)
      - 0.26 dB (ss_hot)
@@ -637,7 +637,8 @@ Pulse trains
 
 `make pulse-trains` runs the model through 10^4 radar frames a corner, each an en burst of 32
 pulses with seeded levels and timing, with a seeded baseband ripple on the board side of the
-bond wire and the wake-up envelope of the wake bench at that corner. It ran once with seed 7.
+bond wire and the wake-up envelope of the wake bench at that corner. It ran once with seed 7,
+on the core as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst.
 Over the five corners the ripple at the mixer port stayed at 1.44 mV peak or less, and a
 settled burst read 0.16 to 0.24 dB under S21 at 7.25 GHz because its spectrum spans the band.
 At ss_cold and ss_hot the bursts that start within the wake time (114 and 110 ns against the
@@ -650,8 +651,8 @@ Linearity
 ---------
 
 The stretch row iip3 (at least -10 dBm at tt) is not met. The two-tone intercept at 7.2 and
-7.3 GHz, from tones of -50 and -45 dBm, is -18.8 dBm at rf_out and -9.9 dBm at node b
-(`signoff sim signoff/lna.toml iip3 --corner tt`, extracted layout). The output follower sets
+7.3 GHz, from tones of -50 and -45 dBm, is -18.9 dBm at rf_out and -10.3 dBm at node b (the
+iip3 run of the clean-clone CI at commit 9a38cfc, extracted layout). The output follower sets
 it: its 2.5 mA into 50 ohm allows about 125 mV of peak swing, so the output intercept is near
 0 dBm and the input intercept is that less the gain of about 19 dB. Raising it to -10 dBm at
 full gain would take about five times the follower's current, far past the 18 mW power limit.
@@ -671,21 +672,23 @@ signoff/pending lists every row that is not met, with its reason:
      - Best figure
      - Limit or aim
    * - die_vdd_peak (own row, out of reach after three recorded attempts)
-     - 0.37 to 0.69 dB
+     - 0.38 to 0.71 dB
      - at most 0 dB
    * - iip3 (stretch)
-     - -18.8 dBm at tt
+     - -18.9 dBm at tt
      - at least -10 dBm
    * - s11_aim and nf_aim (stretch, the design review's aims)
-     - S11 -8.99 dB (ss_cold), NF 4.68 dB (ss_hot)
+     - S11 -8.87 dB (ss_cold), NF 4.67 dB (ss_hot)
      - -10 dB and 4.4 dB
    * - mismatch_power_spread (stretch)
-     - sigma(P)/P of 2.1% over 20 samples at tt, from `signoff run signoff/lna.toml`
+     - sigma(P)/P of 1.96% over 20 samples at tt, from the CI run at commit 9a38cfc
      - 1.5%
 
-The stretch row mismatch_s21_spread is met, with a sigma of 0.28 dB for S21 at 7.25 GHz over
+The stretch row mismatch_s21_spread is met, with a sigma of 0.27 dB for S21 at 7.25 GHz over
 20 samples at tt on the extracted layout, against the aim of 0.3 dB. The planted fault
 startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught
-on the extracted core and stays listed as a miss. The crossings of the ranges, run once on
-the schematic by `make crossings`, meet every locked row, but the own row bias_headroom
-misses at four of them (66 to 81 mV against 100 mV).
+on the extracted core and stays listed as a miss. The crossings of the ranges, run by
+`make crossings` on the extracted core with the bias deck on the schematic, meet every locked
+row, but the own row bias_headroom misses at four of them (64 to 83 mV against 100 mV). A
+whole CI run takes 32.2 minutes against the 30-minute aim (row ci_time, three attempts
+recorded in signoff/attempts/).

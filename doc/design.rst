@@ -16,9 +16,17 @@ The core, lna_core, is drawn and passes DRC and LVS (see Layout). Figures come f
 they are named as hand estimates. The benches that instantiate lna simulate the extracted
 core, whose wiring is extracted as capacitance only. The noise_terms and bias benches hold the
 blocks one by one and stay on the schematic. The figures in Bias, Power-down leakage and Budgets as built come from runs on the schematic
-with the wire-load estimates that the drawn core has replaced. On the extracted core
-`signoff run signoff/lna.toml` gives 16.64 mW at tt, 17.65 mW at mean plus three sigma over
-20 samples, and 0.65 uA in power-down at ff, 1.32 V and 85 C.
+with the wire-load estimates that the drawn core has replaced. On the extracted core the
+`signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc gives 16.74 mW at tt,
+17.68 mW at mean plus three sigma over 20 samples, and 0.85 uA in power-down at ff, 1.32 V and
+85 C.
+
+Commit 9a38cfc widened the fingers of the switches, footers, output follower and sink replica
+(doc/design_notes.rst, Fewer transistors in the extraction). The headroom table, Budgets as
+built and Layout give the circuits and layout of that commit. The S-parameter, noise and
+model tables come from the core as drawn at commit 50dadb6, before that change; between the
+two, the worst S21 over the corners moved from 15.49 to 15.70 dB, the worst noise figure from
+4.68 to 4.67 dB and the worst S11 from -8.99 to -8.87 dB (README, from the CI run).
 
 Hierarchy
 ---------
@@ -591,8 +599,13 @@ Q = 10 at 7.25 GHz (circuits/inductor.sp).
      - 1.2
      - 5.47
 
-Every fingered device uses 5 um fingers, as do the replicas in the bias block. M1's current
-is set by a 20 um replica, so its ratio is 19. M1 is wider than the plan's 320 um, which
+M1, M1C, M2, M3 and M4 use 5 um fingers, as do the replicas of M1 and M3 and the mirror
+units of the bias block. The sinks M6 and the M2 sink use 10 um fingers, as does their
+replica. The footers, the power-down switches, the output follower M5 and the bias block's
+steering and boost devices use fingers of 8 to 25 um, where no ratio or noise term depends
+on the finger width, because the extracted core simulates each finger as a transistor
+(doc/design_notes.rst, Fewer transistors in the extraction). M1's current is set by a 20 um
+replica, so its ratio is 19. M1 is wider than the plan's 320 um, which
 costs 0.7 mA and buys about 0.15 dB of noise figure and 0.5 dB of gain.
 
 M1 and M3 are netlisted as four instances each, and their replicas as two. The kit's
@@ -618,8 +631,8 @@ three replicas:
   plain diode replica ran M1 22% high at ff, 1.32 V. M1 runs 1.4 to 2.1% over its ratio of
   19 at the five corners (row m1_replica).
 * vb3 from a 10 um diode replica of M3.
-* vbs from a 5 um replica of the follower sinks with its own footer and a level shift, so its
-  drain sits near the sinks' 0.35 V.
+* vbs from a 10 um replica of the follower sinks at 0.1 mA (8 units), with its own footer
+  and a level shift, so its drain sits near the sinks' 0.35 V.
 
 Each output reaches its node through a 4.2 kohm rppd and a cap_cmim to vss (6 pF on vb1,
 4.1 pF on vb3, 2 pF on vbs). A wake boost shorts the three resistors for about 85 ns after en
@@ -638,7 +651,7 @@ Supply decoupling
 The decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with
 200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
 1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
-(vdd to die vss) 0.37 to 0.69 dB over the board-side ripple at its peak over the corners on
+(vdd to die vss) 0.38 to 0.71 dB over the board-side ripple at its peak over the corners on
 the extracted core, and 0.19 to 0.33 dB on the schematic (row die_vdd_peak,
 `signoff sim signoff/lna.toml psr --samples 0`). A series-RC shunt behind an inductance always lifts the rail a little
 below sqrt(2) f0, by about 10 log(1 + Z0^2/R^2), so the project's 0 dB row is out of reach
@@ -679,7 +692,7 @@ In power-down every path from vdd to vss has two devices off in series:
 The bound of each path is the off current of its narrower L = 0.13 um device with the whole
 supply across it, from build/gmid/ioff.csv (2.83 nA/um for nmos at ff, 85 C and 1.32 V).
 The bound is pessimistic because the stack holds the lower device's V_DS near zero, and the
-pd bench measures 0.66 uA at ff, 85 C and 1.32 V, against the 2 uA limit and a 1.5 uA
+pd bench measures 0.85 uA at ff, 85 C and 1.32 V (the clean-clone CI run at 9a38cfc), against the 2 uA limit and a 1.5 uA
 target.
 
 Headroom
@@ -704,39 +717,39 @@ A split device is represented by its first instance.
      - ff_hot
    * - ``xbias.xm1c``
      - M1C replica
-     - 120
-     - 148
-     - 160
-     - 107
+     - 119
+     - 147
+     - 159
      - 105
+     - 103
    * - ``xbias.xmsr``
      - sink replica
      - 201
-     - 290
+     - 289
      - 202
      - 192
-     - 105
+     - 106
    * - ``xbias.xmp3``
      - vb1 sense mirror
-     - 187
+     - 188
      - 244
-     - 134
-     - 203
-     - 105
+     - 135
+     - 205
+     - 107
    * - ``xinput.xm1r_1``
      - M1 replica
      - 260
      - 114
      - 117
-     - 407
+     - 406
      - 412
    * - ``xbias.xmn2``
      - reference, long NMOS
      - 288
      - 133
-     - 123
+     - 122
      - 454
-     - 449
+     - 448
    * - ``xinput.xm1_1``
      - M1
      - 284
@@ -761,10 +774,10 @@ A split device is represented by its first instance.
    * - ``xinput.xm2s``
      - M2 sink
      - 363
-     - 230
+     - 231
      - 226
      - 500
-     - 496
+     - 497
    * - ``xgain.xm3_1``
      - M3
      - 389
@@ -783,30 +796,23 @@ A split device is represented by its first instance.
      - vb1 driver mirror
      - 444
      - 263
-     - 268
+     - 267
      - 618
      - 633
-   * - ``xbuffer.xm6``
-     - M6
-     - 403
-     - 268
-     - 267
-     - 539
-     - 538
    * - ``xbias.xmp5``
      - vb3 mirror
      - 433
      - 268
-     - 269
+     - 268
      - 596
-     - 603
+     - 602
    * - ``xbias.xmz``
      - steering sink
      - 410
      - 532
      - 440
-     - 378
-     - 272
+     - 379
+     - 273
    * - ``xbias.xmh``
      - vb1 diode
      - 385
@@ -814,6 +820,13 @@ A split device is represented by its first instance.
      - 406
      - 362
      - 277
+   * - ``xbuffer.xm6``
+     - M6
+     - 420
+     - 285
+     - 283
+     - 555
+     - 555
    * - ``xbias.xm3r_1``
      - M3 replica
      - 391
@@ -828,13 +841,13 @@ A split device is represented by its first instance.
      - 426
      - 415
      - 345
-   * - ``xbias.xmp6``
-     - vbs mirror
-     - 543
-     - 379
-     - 375
-     - 708
-     - 705
+   * - ``xbuffer.xm5``
+     - M5
+     - 442
+     - 507
+     - 437
+     - 442
+     - 371
    * - ``xinput.xm1c``
      - M1C
      - 463
@@ -842,18 +855,18 @@ A split device is represented by its first instance.
      - 476
      - 445
      - 387
-   * - ``xbuffer.xm5``
-     - M5
-     - 458
-     - 522
-     - 453
-     - 458
-     - 387
+   * - ``xbias.xmp6``
+     - vbs mirror
+     - 560
+     - 397
+     - 394
+     - 724
+     - 721
    * - ``xinput.xm2``
      - M2
      - 481
      - 545
-     - 479
+     - 480
      - 477
      - 410
    * - ``xbias.xmp1``
@@ -875,11 +888,11 @@ A split device is represented by its first instance.
      - 654
      - 540
      - 548
-     - 784
+     - 783
      - 777
 
-The least is 104.6 mV, for the M1C replica xbias.xm1c at ff_hot, where the sink replica
-xbias.xmsr and the sense mirror xbias.xmp3 lie within 0.5 mV of it. At ss_cold and ss_hot
+The least is 102.7 mV, for the M1C replica xbias.xm1c at ff_hot, where the sink replica
+xbias.xmsr and the sense mirror xbias.xmp3 lie within 4.2 mV of it. At ss_cold and ss_hot
 the tightest are the M1 replica, M1 itself and the long reference NMOS xbias.xmn2, with 114
 to 139 mV.
 
@@ -900,9 +913,9 @@ Budgets as built
    * - M5, M6
      - 2.5 mA
    * - bias
-     - 1.1 mA
+     - 1.15 mA
    * - total
-     - 13.9 mA, 16.6 mW at 1.2 V
+     - 14.0 mA, 16.7 mW at 1.2 V
 
 The buffer runs at 2.5 mA rather than the plan's 3 mA so that the power over mismatch (mean
 plus three sigma) stays below 18 mW: 17.80 mW over 60 samples at seed 7, with sigma(P) of
@@ -940,10 +953,10 @@ join each track to the bias block below and to the blocks above. The tracks are 
 that no stub rising from the bias block crosses one falling from the signal row. vb1 also
 leaves the core at the left edge on its track, for L_in.
 
-The core measures 582.80 x 485.31 um, or 2.83e5 um2 (figure lna_core.area_um2 of
+The core measures 582.80 x 521.91 um, or 3.04e5 um2 (figure lna_core.area_um2 of
 `signoff run signoff/lna_core.toml`). The decap strip, 582.80 x 177.24 um, sets the width.
-The bias block is 232.2 um wide and the signal row ends 300 um from the left edge, so a field
-of about 270 x 285 um to their right, over a quarter of the core, holds nothing but supply
+The bias block is 232.2 um wide and the signal row ends 284 um from the left edge, so a field
+of about 280 x 320 um to their right, over a quarter of the core, holds nothing but supply
 wiring.
 
 Ports
@@ -962,22 +975,22 @@ Positions are along the named edge, from the lower left corner of the core.
    * - rf_in
      - TopMetal1
      - left
-     - 419.56 to 439.56
+     - 446.16 to 466.16
      - RF input, to x through C_in
    * - x
      - Metal3
      - left
-     - 398.86 to 406.46
+     - 425.46 to 433.06
      - L_in, and fb in lna
    * - fb
      - Metal5
      - left
-     - 453.11 to 461.11
+     - 489.71 to 497.71
      - x in lna, loop break in the loop bench
    * - vb1
      - Metal4
      - left
-     - 368.76 to 371.26
+     - 395.36 to 397.86
      - L_in
    * - en
      - Metal3
@@ -1007,17 +1020,17 @@ Positions are along the named edge, from the lower left corner of the core.
    * - rf_out
      - Metal5
      - right
-     - 406.76 to 412.76
+     - 458.76 to 464.76
      - L_out and the mixer
    * - vdd
      - TopMetal1
      - bottom, right
-     - 0 to 582.80 (bottom), 180.24 to 483.31 (right)
+     - 0 to 582.80 (bottom), 180.24 to 519.91 (right)
      - supply
    * - vss
      - Metal5, Metal3
      - bottom, left, right
-     - 0 to 582.80 (bottom, Metal5), 180.24 to 367.76 (left, Metal5), 181.44 to 367.76
+     - 0 to 582.80 (bottom, Metal5), 180.24 to 394.36 (left, Metal5), 181.44 to 394.36
        (right, Metal3)
      - ground
 
@@ -1037,34 +1050,34 @@ wire loads that the schematic core carried before it was drawn.
      - Extracted (fF)
      - Estimate (fF)
    * - x
-     - 92
+     - 91
      - 25
    * - a
-     - 61
+     - 64
      - 30
    * - b
-     - 64
+     - 59
      - 25
    * - vb1
-     - 73
+     - 70
      - 10
    * - pk1
-     - 42
+     - 44
      - 15
    * - pk2
-     - 41
+     - 43
      - 15
    * - fb
-     - 34
+     - 33
      - 10
    * - rf_in
      - 11
      - 30
    * - rf_out
-     - 40
+     - 41
      - 25
 
-Of the 92 fF on x, 70 fF is to vss. The input network (R_F, R_L1 and L_in) is sized for the
+Of the 91 fF on x, 71 fF is to vss. The input network (R_F, R_L1 and L_in) is sized for the
 extracted values.
 
 Matching
@@ -1075,7 +1088,7 @@ fingers and pitch, with a two-finger dummy at each end. M1's gate is joined by a
 a Metal1 and a Metal2 bar at both ends of every finger, and x enters both Metal2 bars through
 a Metal3 column at the left end of the row.
 
-The 88 PMOS mirror units of the bias block (xmp1 to xmp6, 5/0.5 um each) are single fingers
+The 92 PMOS mirror units of the bias block (xmp1 to xmp6, 5/0.5 um each) are single fingers
 in one row, placed symmetrically about its centre with a dummy at each end. Each device's
 units are spread evenly over each half. xmp3 and xmp5 have an odd number of units (25 and 15),
 and their odd units take the two centre places. The reference pair xmn1 and xmn2 is placed
@@ -1135,7 +1148,7 @@ Checks
    * - extraction
      - capacitance only, 5.0 pF of wiring
    * - s21
-     - 15.49 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
+     - 15.70 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
        at the five corners, without mismatch
    * - planted fault
      - xcin_plate_via_missing caught by LVS

@@ -167,10 +167,12 @@ Crossings
 ---------
 
 `make crossings` runs the bias, sp, noise, psr, loop, pd and startup benches once at the
-crossings of signoff/crossings/lna.toml, on the schematic. Every locked row holds there: S21
-12.42 dB or more (ss_hot_bcs), NF 4.93 dB or less (ff_hot_low), S11 -9.08 dB or less
-(fs_low), supply gain -32.7 dB or less, power-down 0.66 uA or less, loop margin 94 degrees
-or more, and start-up 1.000. The project's headroom row misses at four crossings:
+crossings of signoff/crossings/lna.toml. Its last run, with the circuits of commit 9a38cfc,
+simulates lna_core on its extraction and the bias deck on the schematic. Every locked row
+holds there: S21 15.05 dB or more (ff_hot_low), NF 4.73 dB or less (ff_hot_low), S11
+-8.91 dB or less (ff_cold_wcs), supply gain -32.0 dB or less, power-down 0.85 uA or less,
+loop margin 112 degrees or more, and start-up 1.000. The project's headroom row misses at
+four crossings:
 
 .. list-table::
    :header-rows: 1
@@ -179,13 +181,13 @@ or more, and start-up 1.000. The project's headroom row misses at four crossings
      - Least V_DS - V_DSsat
      - Device
    * - fs_high (fs, 1.32 V, 85 C)
-     - 66 mV
+     - 64 mV
      - xm1c, the replica of M1C
    * - fs_low (fs, 1.08 V, -20 C)
-     - 71 mV
+     - 70 mV
      - xm1c
    * - ff_hot_low (ff, 1.08 V, 85 C, bcs)
-     - 81 mV
+     - 83 mV
      - xmp3, mirror unit of the sense branch
    * - ss_hot_bcs (ss, 1.08 V, 85 C, bcs)
      - 81 mV
@@ -331,7 +333,8 @@ settle at the same times under both. The wake and rewake benches now integrate w
 Pulse trains
 ------------
 
-`make pulse-trains` ran once, with 10^4 frames a corner and seed 7. Each frame raises en, then
+`make pulse-trains` ran once, on the core as drawn at commit 50dadb6 (before the wider
+fingers of the next entry), with 10^4 frames a corner and seed 7. Each frame raises en, then
 fires a burst of 32 Gaussian pulses (2 GHz wide at 10 dB, -60 to -40 dBm, 50 ns apart) that
 starts 100 to 400 ns after the edge, while a seeded digital ripple (a 100 MHz clock with
 harmonics to 1 GHz, 20 mV for the fundamental, and one to six supply steps of 10 to 40 mV a
@@ -387,3 +390,57 @@ first pulse at least 115 ns after en rises, or accept that loss at ss. The wake 
 taken against the record's own last 30 ns, so it reads a few ns shorter than the wake row,
 which is taken against the .ac amplitude. The ripple at the mixer port stays under 1.5 mV peak
 at every corner.
+
+Fewer transistors in the extraction
+-----------------------------------
+
+A clean-clone CI run took 38 minutes against the 30-minute aim, 2092 s of it in the sign-off
+of lna, where sixteen long transients (wake, rewake_short and rewake_edge at five corners and
+iip3 at tt) set the time. ngspice's rusage over the first 40 ns of the wake deck at tt put
+the time in the device evaluations: a matrix load time of 60.3 s with the 656 transistors of
+the extraction (one a finger), 47.2 s with 532, and 7.8 s with a test netlist that joined
+each group of parallel fingers into one device (86 devices, written only for this
+comparison), against a factor time of 2 to 5 s.
+
+Fingers were widened where no ratio and no noise term depends on the finger width: the
+power-down switches and the footers, the output follower M5 (10 um) and the bias block's
+steering device xmx and boost switches. Four tries failed on the way:
+
+* The long reference NMOS xmn2 at 10 and 20 um fingers in place of 5 um raised the reference
+  current at tt from 49.4 to 54.1 and 59.6 uA (power 20.9 mW), because the beta multiplier
+  runs on the threshold difference of its pair, which moves with the finger width. With
+  xrb lengthened to 25.2 um the current came back to 49.3 uA, but xmn2 then had 107 mV of
+  headroom at ss_hot in place of 117. xmn2 keeps its 44 fingers of 5 um.
+* The sinks M6 and the M2 sink at 10 um fingers against their 5 um replica raised the power at
+  tt from 16.64 to 17.59 mW, which with a sigma of about 0.4 mW over mismatch would put the
+  mismatch_power row (mean plus three sigma) over 18 mW.
+* PMOS fingers of 24 um failed the kit's latch-up rule LU.a (P+ active more than 20 um from an
+  n tie, six places in the switch row), so PMOS fingers stop at 12 um.
+* M4 at 10 um fingers no longer fitted its floorplan (a MIM spacing error and g3 and vb3 shorted
+  to vss in LVS); M4 keeps its 5 um fingers.
+
+For the sinks, the replica xmsr and its footer are now single 10 um fingers at twice the
+current (xmp6 of 8 units, 0.1 mA), so that the sinks share their finger width. The 10 um
+replica stands 17 mV lower in v_gs at every corner, which took its headroom at ff_hot from
+105 to 88 mV; xrls, now 1/2.5 um and 0.71 kohm, drops 71 mV in place of 89, and the least
+headroom at ff_hot is 102.7 mV again, on the M1C replica as before (`signoff sim
+signoff/lna.toml bias --samples 0`). The power at tt is 16.74 mW.
+
+The extraction now holds 502 transistors. The wake records also begin 5 ns before en rises in
+place of 20 ns and step 6.8 ps (20.3 points a period, where measure.settle refuses fewer than
+20), and the power bench steps 0.5 ns in place of 0.1 ns, which gives the same 16.696 mW at tt.
+
+`signoff run signoff/lna.toml` with 532 transistors, before the power-step change, took 31
+minutes (spec 1758 s, faults 102 s). signoff schedules the runs in the order of the rows, the
+locked rows first, so the rewake benches start only after the mismatch samples and the model,
+about 430 s in, and the last three rewake_edge runs ran alone for the last seven minutes.
+
+The clean-clone CI run at commit 9a38cfc, with 502 transistors, took 1934 s (32.2 minutes):
+1753 s for the spec of lna and 120 s for its faults. A replay of that run's job times (a one-off
+script, not kept) on eight workers puts its critical chain on rewake_short at ss_cold (329 to 955 s) and then
+rewake_edge at ff_cold (955 to 1765 s); the iip3 run, at trapezoidal integration and a 4 ps
+step, gave the same intercept within 0.01 dB at rf_out and ran 213 s alone, but shortens no
+chain of the replay and was not kept. The 92 PMOS mirror units on 10 um fingers (456
+transistors) took the M1C replica's headroom at ff_hot to 96.6 mV, 99.9 mV with the replica
+narrowed to 4.8 um, against the 100 mV row, and were not kept either
+(signoff/attempts/ci_time_3.txt). ci_time stays in signoff/pending with its three attempts.

@@ -118,7 +118,7 @@ the schematic.
        series with 103 pF.
      - medium
      - Each bulk decap unit has 200 ohm in series (14 ohm in all, about 4 Z0), and the peak
-       is +0.19 to +0.33 dB over the corners on the schematic, +0.37 to +0.69 dB on the
+       is +0.19 to +0.33 dB over the corners on the schematic, +0.38 to +0.71 dB on the
        extracted core. 0 dB is out of reach: behind an inductive
        bond wire any capacitive or series-RC shunt lifts the die rail above the source below
        sqrt(2) f0, by about 10 log(1 + Z0^2/R^2). The mixer's port is referred to die vss.
@@ -131,8 +131,8 @@ the schematic.
      - M1C runs at 57 uA/um and its replica xm1c at the same density, so the replica's
        source sits at d1 with more V_GS to spare. The mirror units are 5/0.5 um (gm/ID about
        9.5), xmx is 100 um so that xmp3 and xm1c share what is left, and the level shift of
-       the sink replica is 1.7 kohm. Every saturated device has 104 mV or more at every
-       corner.
+       the sink replica drops 71 mV (0.71 kohm at 0.1 mA). Every saturated device has
+       102.7 mV or more at every corner.
      - bias at every corner (row bias_headroom, 100 mV or more), table in doc/design.rst.
    * - R7
      - 60 samples, seed 7: power 17.53 mW at mean plus three sigma (sigma 3.8%), S21 sigma

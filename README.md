@@ -28,7 +28,7 @@ described in doc/design.rst.
 ```
 
 The core (everything above but the five inductors) is drawn by gdstk scripts in tools/layout/
-from the kit's PCells. It measures 582.8 by 485.3 um and is clean in the kit's DRC deck and in
+from the kit's PCells. It measures 582.8 by 521.9 um and is clean in the kit's DRC deck and in
 LVS. Every row below is simulated on its capacitance-only extraction.
 
 ![lna_core layout](doc/img/lna_core_layout.png)
@@ -37,51 +37,47 @@ LVS. Every row below is simulated on its capacitance-only extraction.
 
 The figures below are simulated on the capacitance-only extraction of the drawn lna_core,
 with the inductor models and the test fixture of benches/fixture.sp, at the corners of
-signoff/lna.limits.toml, unless the row says schematic. The rows of benches sp, noise, psr,
-pd, power (tt), loop, startup, wake, rewake_short, rewake_edge and model come from the
-`signoff sim` runs of `make plots` and `make pulse-trains`, and from
-`signoff sim signoff/lna.toml rewake_short rewake_edge --samples 0` (doc/datasheet.rst names
-each one). mismatch_power, iip3 and the bias rows come from the last whole
-`signoff run signoff/lna.toml`, with the same circuits. Mismatch rows use 20 fixed-seed
-samples at tt. The bias rows come from a deck that holds the schematic blocks alone.
-`signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, with S21 of 15.49 dB or
-more on the core alone.
+signoff/lna.limits.toml, unless the row says schematic. Every figure comes from the
+`signoff run signoff/lna.toml` of a clean-clone `.ci/run` at commit 9a38cfc. Mismatch rows use
+20 fixed-seed samples at tt. The bias rows come from a deck that holds the schematic blocks
+alone. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, with S21 of 15.70 dB
+or more on the core alone.
 
 | Row | Figure | Limit | Worst | At | Bench | State |
 |---|---|---|---|---|---|---|
-| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 15.49 dB | ss_hot | sp | met |
-| nf | noise figure, greatest over the band | <= 5.0 dB | 4.68 dB | ss_hot | noise | met |
-| s11 | S11, greatest over the band | <= -8 dB | -8.99 dB | ss_cold | sp | met |
-| supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.5 dB | ss_hot | psr | met |
-| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 119.1 ns | ss_cold | wake | met |
-| pd_current | power-down current at 85 C | <= 2 uA | 0.65 uA | ff, 1.32 V | pd | met |
-| power | power at tt, enabled, no signal | <= 18 mW | 16.64 mW | tt | power | met |
-| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.33 dB | tt | wake | met |
-| function | the same at every corner | >= 10 dB | 17.57 dB | ss_hot | wake | met |
-| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.168 | ss_hot | sp | met |
-| loop_margin | phase margin of the input loop, input open | >= 45 deg | 94.2 deg | ff_cold | loop | met |
+| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 15.70 dB | ss_hot | sp | met |
+| nf | noise figure, greatest over the band | <= 5.0 dB | 4.67 dB | ss_hot | noise | met |
+| s11 | S11, greatest over the band | <= -8 dB | -8.87 dB | ss_cold | sp | met |
+| supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.4 dB | ss_hot | psr | met |
+| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 116.7 ns | ss_cold | wake | met |
+| pd_current | power-down current at 85 C | <= 2 uA | 0.85 uA | ff_cold, 1.32 V | pd | met |
+| power | power at tt, enabled, no signal | <= 18 mW | 16.74 mW | tt | power | met |
+| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.54 dB | tt | wake | met |
+| function | the same at every corner | >= 10 dB | 17.79 dB | ss_hot | wake | met |
+| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.175 | ss_hot | sp | met |
+| loop_margin | phase margin of the input loop, input open | >= 45 deg | 93.4 deg | ff_cold | loop | met |
 | startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
-| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 18.58 dB | tt | sp | met |
-| mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.65 mW | tt | power | met |
-| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.26 dB | ff_cold | model | met |
-| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.17 dB | ss_cold | wake | met |
-| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 119.6 ns | ss_cold | rewake_short | met |
-| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 125.7 ns | ss_cold | rewake_edge | met |
-| bias_headroom (own row) | least V_DS - V_DSsat of the saturated devices, schematic | >= 100 mV | 104.6 mV | ff_hot | bias | met |
+| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 18.73 dB | tt | sp | met |
+| mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.68 mW | tt | power | met |
+| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.27 dB | ff_cold | model | met |
+| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.18 dB | ss_cold | wake | met |
+| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 117.2 ns | ss_cold | rewake_short | met |
+| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 122.6 ns | ss_cold | rewake_edge | met |
+| bias_headroom (own row) | least V_DS - V_DSsat of the saturated devices, schematic | >= 100 mV | 102.7 mV | ff_hot | bias | met |
 | bias_iref (own row) | reference current, schematic | 40 to 60 uA | 46.2 uA | ss_cold | bias | met |
-| m1_replica (own row) | M1's current over 19 times its replica's, less one, schematic | -5 to 5 % | 2.07 % | ss_hot | bias | met |
-| die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.69 dB | ss_hot | psr | out of reach, three attempts recorded |
-| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -18.8 dBm | tt | iip3 | unmet, gates nothing |
+| m1_replica (own row) | M1's current over 19 times its replica's, less one, schematic | -5 to 5 % | 2.08 % | ss_hot | bias | met |
+| die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.71 dB | ss_hot | psr | out of reach, three attempts recorded |
+| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -18.9 dBm | tt | iip3 | unmet, gates nothing |
 | nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.91 dB | tt | noise | met |
-| model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 15.53 dB | ss_hot | model | met |
-| model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -9.35 dB | ss_cold | model | met |
-| model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.81 dB | ss_hot | model | met |
-| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.29 dB | ff_cold | model | met |
+| model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 15.73 dB | ss_hot | model | met |
+| model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -9.27 dB | ss_cold | model | met |
+| model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.80 dB | ss_hot | model | met |
+| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.296 dB | ff_cold | model | met |
 | model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.26 dB | ss_hot | model | met |
-| s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -8.99 dB | ss_cold | sp | unmet, gates nothing |
-| nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.68 dB | ss_hot | noise | unmet, gates nothing |
-| mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.28 dB | tt | sp | met |
-| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.021 | tt | power | unmet, gates nothing |
+| s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -8.87 dB | ss_cold | sp | unmet, gates nothing |
+| nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.67 dB | ss_hot | noise | unmet, gates nothing |
+| mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.27 dB | tt | sp | met |
+| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.020 | tt | power | unmet, gates nothing |
 
 ## Use
 
@@ -134,7 +130,7 @@ S21, S11, NF and supply gain beside the transistors'. The datasheet is doc/datas
 | tools/plots.py | the datasheet's figures, from the runs of `make plots` |
 | tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
 | tools/layout/ | one gdstk script a block, lna_core.py that assembles the core, kit.py (PCells, taps, vias, fingered MOS) and render.py |
-| signoff/ | lna.toml (benches, cells, faults), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/ and pending |
+| signoff/ | lna.toml (benches, cells, faults), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/, attempts/ (the recorded attempts at rows still missed) and pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet.rst, design.rst, design_review.rst, design_notes.rst, and img/ with the datasheet's plots and the picture of the layout |
 
