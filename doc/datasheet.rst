@@ -689,6 +689,6 @@ The stretch row mismatch_s21_spread is met, with a sigma of 0.27 dB for S21 at 7
 startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught
 on the extracted core and stays listed as a miss. The crossings of the ranges, run by
 `make crossings` on the extracted core with the bias deck on the schematic, meet every locked
-row, but the own row bias_headroom misses at four of them (64 to 83 mV against 100 mV). Two
-clean-clone CI runs of the same circuits took 32.2 and 29.7 minutes against the 30-minute aim
+row, but the own row bias_headroom misses at four of them (64 to 83 mV against 100 mV). Three
+clean-clone CI runs of the same circuits took 32.2, 29.7 and 27.2 minutes against the 30-minute aim
 (row ci_time, three attempts recorded in signoff/attempts/).

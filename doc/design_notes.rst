@@ -445,5 +445,6 @@ transistors) took the M1C replica's headroom at ff_hot to 96.6 mV, 99.9 mV with 
 narrowed to 4.8 um, against the 100 mV row, and were not kept either
 (signoff/attempts/ci_time_3.txt). A second clean-clone CI run of the same circuits, at commit
 9b9b5a1 with only the documents changed, took 1779 s (29.7 minutes; spec 1619 s, faults
-108 s). The same circuits thus land on either side of 30 minutes, and ci_time stays in
+108 s), and a third, at commit d1711d9, 1632 s (27.2 minutes; spec 1469 s, faults 106 s).
+The same circuits thus land on either side of 30 minutes, and ci_time stays in
 signoff/pending with its three attempts.
