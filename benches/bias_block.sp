@@ -8,10 +8,10 @@ bias block with the signal-path devices that it biases, operating point
 * the core's blocks one by one, so they stay schematic when the core is drawn
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en enh vb1 vb3 vbs gate1 replica1 bias
+xbias vdd 0 en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
 xinput x x a vdd 0 enh vbs gate1 replica1 input_stage
-xgain a pk1 pk2 b vdd 0 enh vb3 gain_stage
-xbuffer b rf_out vdd 0 enh vbs buffer
+xgain a pk1 pk2 b vdd 0 enh vb3 gate3 gain_stage
+xbuffer b rf_out vdd 0 enh vbs gatesink buffer
 xinductors x vb1 a pk1 pk2 b rf_out vdd 0 inductors
 rmixer rf_out 0 50
 
@@ -43,9 +43,9 @@ let bias_mx = abs(@n.xbias.xmx.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmx.nsg13_lv_p
 let bias_my = abs(@n.xbias.xmy.nsg13_lv_nmos[vds]) - abs(@n.xbias.xmy.nsg13_lv_nmos[vdss])
 let bias_mz = abs(@n.xbias.xmz.nsg13_lv_nmos[vds]) - abs(@n.xbias.xmz.nsg13_lv_nmos[vdss])
 let bias_mp5 = abs(@n.xbias.xmp5.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp5.nsg13_lv_pmos[vdss])
-let bias_m3r = abs(@n.xbias.xm3r_1.nsg13_lv_nmos[vds]) - abs(@n.xbias.xm3r_1.nsg13_lv_nmos[vdss])
+let bias_m3r = abs(@n.xgain.xm3r_1.nsg13_lv_nmos[vds]) - abs(@n.xgain.xm3r_1.nsg13_lv_nmos[vdss])
 let bias_mp6 = abs(@n.xbias.xmp6.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp6.nsg13_lv_pmos[vdss])
-let bias_msr = abs(@n.xbias.xmsr.nsg13_lv_nmos[vds]) - abs(@n.xbias.xmsr.nsg13_lv_nmos[vdss])
+let bias_msr = abs(@n.xbuffer.xmsr.nsg13_lv_nmos[vds]) - abs(@n.xbuffer.xmsr.nsg13_lv_nmos[vdss])
 let input_m1 = abs(@n.xinput.xm1_1.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm1_1.nsg13_lv_nmos[vdss])
 let input_m1r = abs(@n.xinput.xm1r_1.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm1r_1.nsg13_lv_nmos[vdss])
 let input_m1c = abs(@n.xinput.xm1c.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm1c.nsg13_lv_nmos[vdss])

@@ -6,5 +6,12 @@ rbond vdd_wire vdd 0.1 noisy=0
 lpaddle vss paddle 0.1n
 rpaddle paddle 0 0.01 noisy=0
 cpad rf_in vss 50f
+cpad_extra rf_in vss {pad_extra}
+.param pad_extra = 0
+
+* the kit's 2 kv esd pair at the rf pad, on the die rails
+.include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib
+xesd_vdd vdd rf_in vss diodevdd_2kv
+xesd_vss vdd rf_in vss diodevss_2kv
 
 xen_driver en en_pwl vdd vss sg13g2_buf_1

@@ -8,11 +8,15 @@ noise contributors of the lna in its fixture
 .include fixture.sp
 
 * the core's blocks one by one, so the terms keep their schematic names when the core is drawn
-xcin rf_in x cap_cmim w=42u l=42u
+xl_pad rf_in core_in inductor l=0.7n
+xcin core_in x cap_cmim w=42u l=42u
+xcf1 vb1 vss cap_cmim w=63u l=63u
 xinput x x a vdd vss enh vbs gate1 replica1 input_stage
-xgain a pk1 pk2 b vdd vss enh vb3 gain_stage
-xbuffer b rf_out vdd vss enh vbs buffer
-xbias vdd vss en enh vb1 vb3 vbs gate1 replica1 bias
+xgain a pk1 pk2 b vdd vss enh vb3 gate3 gain_stage
+xbuffer b rf_out vdd vss enh vbs gatesink buffer
+xbias vdd vss en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
+xdec1 vdd vss cap_cmim w=36u l=36u
+xdec2 vdd vss cap_cmim w=36u l=36u
 xdecap vdd vss decap
 xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
 

@@ -71,6 +71,8 @@ NOISE_GROUPS = (
     ("rf", r"\.xinput\.xrf\.", "R_F"),
     ("rl1", r"\.xinput\.xrl1\.", "R_L1"),
     ("lin", r"\.xinductors\.xl_in\.r1$", "L_in loss"),
+    ("lpad", r"\.xl_pad\.r1$", "L_pad loss"),
+    ("esd", r"\.xesd_v", "ESD pair"),
     ("m3", r"\.xgain\.xm3_\d+\.", "M3"),
     ("m4", r"\.xgain\.xm4\.", "M4"),
     ("rl2", r"\.xgain\.xrl2\.", "R_L2"),
@@ -234,6 +236,25 @@ def post_iip3(run):
             data = read_wrdata(run / name)
             levels += [p_in_dbm, intercept.tone_amplitudes(data["time"], data[node], 7.2e9, 7.3e9, *TONE_WINDOW_S)]
         print_figure(figure, intercept.iip3_two_level_dbm(*levels))
+
+
+def post_sense_loop(run):
+    post_loop(run)
+
+
+def post_bias_offset(run):
+    offsets = read_printed(run / "offsets.txt")
+    names = ("offset_m1_pct", "offset_m3_pct", "offset_sink2_pct", "offset_sink6_pct", "offset_max_pct")
+    missing = [name for name in names if name not in offsets]
+    if missing:
+        raise InputError(f"offsets.txt: no {', '.join(missing)}")
+    shifts = read_printed(run / "shifts.txt")
+    plain = read_printed(run / "plain.txt")
+    for device in ("m1", "m3", "sink2", "sink6"):
+        print(f"{device}: gate {shifts['shift_' + device] * 1e3:+.2f} mV from its bias net, "
+              f"{plain[device + '_plain'] * 1e3:.3f} mA without the offsets")
+    for name in names:
+        print_figure(name, offsets[name])
 
 
 POSTS = {name[5:]: function for name, function in globals().items() if name.startswith("post_")}

@@ -1,5 +1,5 @@
 * bias block of the lna
-.subckt bias vdd vss en enh vb1 vb3 vbs gate1 replica1
+.subckt bias vdd vss en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink
 
 * enable buffer
 xi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; drives enb and the switch gates
@@ -52,8 +52,7 @@ xmy steer steer vss vss sg13_lv_nmos w=4u l=0.25u ng=1 ; 8 ua/um
 xmz gate1 steer vss vss sg13_lv_nmos w=16u l=0.25u ng=4 ; 4x, 80 to 210 ua over the corners
 xpny steer enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
 xpng1 gate1 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
-xrf1 gate1 vb1 vss rppd w=0.5u l=8u ; 4.2 kohm, 4 mhz with the 9 pf on vb1
-xcf1 vb1 vss cap_cmim w=63u l=63u ; 6.0 pf, rf ground of the input choke
+xrf1 gate1 vb1 vss rppd w=0.5u l=8u ; 4.2 kohm, 4 mhz with the 9 pf on vb1 (xcf1 at the core's vb1 port)
 xpnv1 vb1 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; power-down pull-down
 xrbb gate1 boost1 vss rppd w=2u l=2.8u ; 400 ohm, keeps the sense loop damped with the cap on gate1
 xbp1 vb1 boostb boost1 vdd sg13_lv_pmos w=60u l=0.5u ng=6 ; boost switch, upper half of the swing
@@ -64,8 +63,7 @@ xbm1 vb1 boostb vb1 vss sg13_lv_nmos w=8u l=0.5u ng=1 ; half-size dummy for xbn1
 * vb3 replica
 xms5 source3 enb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3 ; switch
 xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 units, 0.1875 ma
-xm3r_1 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m3/16 in two, 18.75 ua/um, gm/id 10.7
-xm3r_2 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* m3's replica sits beside m3 in gain_stage
 xpng3 gate3 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
 xrf3 gate3 vb3 vss rppd w=0.5u l=8u ; 4.2 kohm, 9 mhz with 4 pf
 xcf3 vb3 vss cap_cmim w=52u l=52u ; 4.1 pf
@@ -76,12 +74,9 @@ xbq3 vb3 boost vb3 vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; dummy
 xbm3 vb3 boostb vb3 vss sg13_lv_nmos w=5u l=0.13u ng=1 ; dummy
 
 * vbs replica
-* xrls lowers the replica drain by about 0.07 v toward the sinks' 0.35 v.
+* the sink replica with its footer and xrls sits beside m6 in buffer
 xms6 source6 enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; switch
 xmp6 gatesink pgate source6 vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; 8 units, 0.1 ma
-xrls gatesink sinkdrain vss rppd w=1u l=2.5u ; 0.71 kohm, tracks xrb, leaves xmsr 100 mv at ff_hot
-xmsr sinkdrain gatesink sinkfoot vss sg13_lv_nmos w=10u l=0.25u ng=1 ; one sink finger, 10 ua/um, gm/id 12
-xmsf sinkfoot enh vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; footer replica
 xpngs gatesink enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; power-down pull-down
 xrfs gatesink vbs vss rppd w=0.5u l=8u ; 4.2 kohm, 19 mhz with 2 pf
 xcfs vbs vss cap_cmim w=36u l=36u ; 2.0 pf

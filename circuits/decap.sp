@@ -1,11 +1,7 @@
-* supply decoupling: undamped rf mim beside damped bulk mim
+* bulk supply decoupling, damped; the undamped rf mim sits at the stage loads in lna_core
 .subckt decap vdd vss
 
-* rf
-xrf1 vdd vss cap_cmim w=36u l=36u ; 2.0 pf
-xrf2 vdd vss cap_cmim w=36u l=36u ; 2.0 pf
-
-* bulk, about 14 ohm of damping in all
+* about 14 ohm of damping in all
 xbulk1 vdd vss decap_unit
 xbulk2 vdd vss decap_unit
 xbulk3 vdd vss decap_unit

@@ -31,6 +31,7 @@ Block diagram
 
       bias: reference with start-up, replicas, RC filters, wake boost and enable inverters
       (vb1, vb3, vbs, enh); decap across vdd and vss
+      rf_in: pad with the kit's 2 kV ESD pair, then L_pad (0.7 nH) in series before C_in
 
 The input stage is a cascoded common-source transistor with active shunt-shunt feedback
 through a source follower, which sets the input match near 1/gm. A cascode gain stage with a
@@ -129,6 +130,22 @@ Operating conditions
 No absolute maximum ratings were simulated. Every transistor is a 1.2 V device of the kit
 (sg13_lv_nmos, sg13_lv_pmos), so the kit's ratings for those devices bound the supply and
 the voltage on every pin.
+
+RF input
+--------
+
+rf_in is meant for a bond pad of about 50 fF with the kit's 2 kV ESD pair (diodevdd_2kv to
+vdd and diodevss_2kv to vss, about 53 fF together), placed between the pad and L_pad. The
+benches hold the pad and the pair in the fixture (benches/fixture.sp), so every figure of this
+document includes them. The pad sits at DC ground through the 50-ohm source and C_in blocks
+the gate bias, so the ESD diodes stay reverse biased or at zero bias. Their leakage leaves the
+power-down current at 0.85 uA at ff, 85 C and 1.32 V, as without them (pd bench on the core
+of commit fd93b53 with the pair added).
+
+The match leaves room for the integrator's own pad and routing. With 50 fF at the pad beyond
+the fixture's, S11 stays at -8 dB or lower at every corner (row s11_pad). A larger pad, a
+4 kV ESD pair or a long feed line at the pad must be resimulated, because L_pad is centred on
+the capacitance above.
 
 Electrical characteristics
 --------------------------
@@ -474,9 +491,10 @@ adds to its 1 nH and moves the die rail's peak, and it is not covered by these f
 Inductors
 ---------
 
-The five inductors are not drawn. circuits/inductor.sp models each as an L with a series R
-for a Q of 10 at 7.25 GHz (R = 2 pi f L / 10). The subcircuit inductors holds the five, and
-lna_open in circuits/lna.sp joins it to the core. The models hold no shunt capacitance or self-resonance. Q scales
+The six inductors are not drawn. circuits/inductor.sp models each as an L with a series R
+for a Q of 10 at 7.25 GHz (R = 2 pi f L / 10). The subcircuit inductors holds five of them,
+and lna_open in circuits/lna.sp joins it to the core and adds L_pad between the pad and the
+core's rf_in. The models hold no shunt capacitance or self-resonance. Q scales
 with frequency, from 8.3 at 6.0 GHz to 11.7 at 8.5 GHz. Inductors built for the macro must
 come close to these values, because every figure in this document was simulated with them.
 
@@ -487,10 +505,14 @@ come close to these values, because every figure in this document was simulated 
      - Between
      - L (nH)
      - Series R (ohm)
+   * - L_pad
+     - pad, rf_in of the core
+     - 0.7
+     - 3.19
    * - L_in
      - x, vb1
-     - 0.83
-     - 3.78
+     - 1.2
+     - 5.47
    * - L_d1
      - a, vdd
      - 1.2
@@ -511,13 +533,14 @@ come close to these values, because every figure in this document was simulated 
 Layout
 ------
 
-lna_core measures 582.80 by 521.91 um (3.04e5 um2). `make layout` builds it into
-build/gds/lna_core.gds from the gdstk scripts in tools/layout/. The README gives it as clean
-in the kit's DRC deck and in LVS from `signoff run signoff/lna_core.toml`, which was not run
-for this document. That check does not run the density and antenna rules.
+lna_core measures 323.89 by 497.60 um (1.61e5 um2). `make layout` builds it into
+build/gds/lna_core.gds, with its LEF build/gds/lna_core.lef, from the gdstk scripts in
+tools/layout/. `signoff run signoff/lna_core.toml` finds it clean in the kit's DRC deck, in
+LVS and in the LEF check; that check does not run the density and antenna rules.
 
 Pins are labelled at the core's edge on the layers below. Positions run along the named edge
-from the lower left corner of the core, and match the labels of build/gds/lna_core.gds.
+from the lower left corner of the core, and match the labels of build/gds/lna_core.gds and the
+pins of the LEF.
 
 .. list-table::
    :header-rows: 1
@@ -529,57 +552,63 @@ from the lower left corner of the core, and match the labels of build/gds/lna_co
    * - rf_in
      - TopMetal1
      - left
-     - 446.16 to 466.16
+     - 389.20 to 409.20
    * - x
-     - Metal3
+     - Metal5
      - left
-     - 425.46 to 433.06
+     - 415.40 to 423.40
    * - fb
      - Metal5
      - left
-     - 489.71 to 497.71
+     - 426.15 to 432.15
    * - vb1
-     - Metal4
+     - TopMetal1
      - left
-     - 395.36 to 397.86
+     - 453.80 to 473.80
    * - en
      - Metal3
      - left
-     - 202.34 to 204.34
+     - 165.65 to 167.65
    * - a
      - Metal3
      - top
-     - 142.20 to 146.20
+     - 149.80 to 155.80
    * - pk1
      - Metal3
      - top
-     - 185.02 to 193.02
+     - 203.82 to 211.82
    * - pk2
      - Metal3
      - top
-     - 202.23 to 210.23
+     - 224.59 to 232.59
    * - b
      - Metal3
      - top
-     - 224.77 to 228.77
+     - 246.23 to 252.23
    * - rf_out
      - Metal5
      - right
-     - 458.76 to 464.76
+     - 431.00 to 452.20
    * - vdd
      - TopMetal1
-     - bottom, right
-     - 0 to 582.80 (bottom), 180.24 to 519.91 (right)
+     - top, bottom
+     - 119.10 to 140.30 and 268.93 to 290.13 (top), 6.60 to 289.20 (bottom)
    * - vss
-     - Metal5, Metal3
-     - bottom, left, right
-     - 0 to 582.80 (bottom, Metal5), 180.24 to 394.36 (left, Metal5), 181.44 to 394.36
-       (right, Metal3)
+     - Metal5, TopMetal1
+     - left, right
+     - 0 to 372.80 (left), 0 to 430.40 (right)
 
-The signal row runs along the top edge from C_in at the left to the buffer, so rf_in, x, fb
-and vb1 leave at the left and rf_out at the right. The bias block sits below the signal row
-and the decap strip fills the bottom of the core, where vdd and vss enter along the lower
-edge.
+The signal path runs along the top edge, so rf_in, x, fb and vb1 leave at the left, a, pk1,
+pk2 and b at the top, and rf_out at the right. The spirals are meant to sit beside the edges
+that their pins face: L_pad and L_in to the west, L_d1, L_pk and L_d2 to the north (L_d1 and
+L_d2 beyond the north-west and north-east corners), and L_out to the east. The two top vdd
+pins take the cold ends of L_d1 and L_d2 over their local 2 pF MIMs. The bias block and the
+decap tiles fill the rest of the core below.
+
+The extraction holds capacitance only. The resistance of each RF and return wire, computed
+from the drawn geometry, is 1.0 ohm or less (doc/design.rst, Wire resistance), and the rows
+wired_s21, wired_s11 and wired_nf hold the specification's limits with those resistances at
+the core's ports.
 
 .. figure:: img/lna_core_layout.png
    :width: 100%

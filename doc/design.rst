@@ -42,25 +42,31 @@ Hierarchy
      - the macro, lna_open with the feedback joined to the gate
    * - lna_open
      - circuits/lna.sp
-     - lna_core and the five inductor models, feedback end fb left as a port
+     - lna_core, the five inductor models and the pad inductor L_pad, feedback end fb left
+       as a port
+   * - lna_wired
+     - circuits/lna.sp
+     - lna with each core port through the resistance of its drawn wire (benches/wires.inc)
    * - lna_core
      - circuits/lna_core.sp
-     - the drawn core: the blocks below and C_in
+     - the drawn core: the blocks below, C_in, L_in's RF ground xcf1 and the 2 pF MIMs at the
+       stage loads
    * - input_stage
      - circuits/input_stage.sp
      - M1, M1C, follower M2 with its sink and footer, R_F and C_F, R_L1
    * - gain_stage
      - circuits/gain_stage.sp
-     - M3, cascode M4, R_L2, coupling capacitor and gate bias resistor
+     - M3 with its replica, cascode M4, R_L2, coupling capacitor and gate bias resistor
    * - buffer
      - circuits/buffer.sp
-     - follower M5, sink M6 with footer, C_out
+     - follower M5, sink M6 with footer, the sink replica, C_out
    * - bias
      - circuits/bias.sp
-     - reference with start-up, replicas, RC filters, wake boost, enable inverters
+     - reference with start-up, M1C replica and sense loop, mirrors, RC filters, wake boost,
+       enable inverters
    * - decap
      - circuits/decap.sp
-     - 4 pF of undamped MIM and 103 pF of MIM damped by rppd
+     - 103 pF of MIM damped by rppd
    * - inductor
      - circuits/inductor.sp
      - L with a series R for Q = 10 at 7.25 GHz
@@ -79,7 +85,7 @@ Ports of lna
      - Function
    * - rf_in
      - input
-     - RF input, AC-coupled on chip through C_in (2.65 pF)
+     - RF input at the pad with its ESD pair, through L_pad (0.7 nH) and C_in (2.65 pF) to x
    * - rf_out
      - output
      - RF output to the mixer's 50-ohm input, AC-coupled, DC at vss through L_out
@@ -259,6 +265,76 @@ m1_channel_open and m1_channel_equation of
      - 0.309
      - 1.66
      - 1.31
+
+Input as bonded
+---------------
+
+rf_in meets the bond pad and the kit's 2 kV ESD pair (diodevdd_2kv and diodevss_2kv, their
+rail pins on the die's vdd and vss) before C_in. With the pad's 50 fF the shunt capacitance at
+the pad, C_p, is about 103 fF, a susceptance of b = omega C_p Z0 = 0.28 at 8.5 GHz. On the
+core as drawn at commit fd93b53, whose match was centred on a bare 50 fF pad, the pair took
+S11 at ss_cold from -8.87 to -7.58 dB at 8.5 GHz, because the core's own input is already
+capacitive there.
+
+The pad is absorbed into a low-pass section. A series inductance L_pad between the pad and
+C_in forms, with C_p on one side and the capacitive part of the core's input on the other, a
+third-order ladder whose cut-off
+
+.. math::
+
+   f_c = \frac{1}{\pi \sqrt{L_{pad} C_p}}
+
+is 23 GHz for L_pad = 0.7 nH and 103 fF, far above the band. For the ladder to work, the
+core's input must itself look capacitive over the upper half of the band, so L_in is raised
+from 0.83 to 1.2 nH. Its resonance with the input capacitance then falls from near the top of
+the band to its middle. The larger L_in also has a larger shunt loss resistance,
+Q omega L_in = 550 ohm against 380 ohm at 7.25 GHz, which lowers its term of the noise factor.
+
+L_pad is the sixth inductor of lna (circuits/lna.sp), a lumped model with Q = 10 like the
+others, to be drawn as a spiral beside the pad. Its 3.2 ohm of loss costs about 0.1 dB of
+noise figure, and the larger L_in gives back more. The values were chosen from sweeps of L_in
+and L_pad (`signoff sim signoff/lna.toml sp noise --samples 0 --at ...`) on the extracted core
+of commit fd93b53 with the ESD pair in the fixture:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_in (nH)
+     - L_pad (nH)
+     - S11 at ss_cold (dB)
+     - the same, 50 fF more at the pad (dB)
+     - NF at ss_hot (dB)
+   * - 0.83
+     - none
+     - -7.65
+     - -6.59
+     - 4.67
+   * - 0.83
+     - 0.4
+     - -12.99
+     - -10.88
+     - 4.96
+   * - 1.0
+     - 0.6
+     - -13.52
+     - -11.72
+     - 4.69
+   * - 1.2
+     - 0.7
+     - -12.07
+     - -11.24
+     - 4.48
+   * - 1.3
+     - 0.7
+     - -11.00
+     - -10.40
+     - 4.51
+
+A larger L_pad alone buys match for noise figure (0.4 nH at the old L_in already gives
+4.96 dB), while a larger L_in alone buys noise figure for match. Raised together they improve
+both up to about 1.2 nH of L_in. The row s11_pad holds S11 to -8 dB at every corner with
+50 fF at the pad beyond the fixture's, so that the integrator's own pad and routing have that
+much room.
 
 Noise contributors
 ------------------
@@ -630,16 +706,37 @@ three replicas:
   replica carries its share at M1's drain voltage, because M1's drain follows vdd and a
   plain diode replica ran M1 22% high at ff, 1.32 V. M1 runs 1.4 to 2.1% over its ratio of
   19 at the five corners (row m1_replica).
-* vb3 from a 10 um diode replica of M3.
+* vb3 from a 10 um diode replica of M3, drawn beside M3 in the gain stage.
 * vbs from a 10 um replica of the follower sinks at 0.1 mA (8 units), with its own footer
-  and a level shift, so its drain sits near the sinks' 0.35 V.
+  and a level shift, so its drain sits near the sinks' 0.35 V. It is drawn beside M6 in the
+  buffer.
 
-Each output reaches its node through a 4.2 kohm rppd and a cap_cmim to vss (6 pF on vb1,
-4.1 pF on vb3, 2 pF on vbs). A wake boost shorts the three resistors for about 85 ns after en
+Each replica lies in the row of its device, at the same finger width and orientation, so
+that the two share one ground and one length draw. Each output reaches its node through a
+4.2 kohm rppd and a cap_cmim to vss (6 pF on vb1, 4.1 pF on vb3, 2 pF on vbs). The 6 pF on
+vb1 (xcf1) is also the RF ground of L_in's cold end, so it sits in lna_core at the vb1 pin
+rather than in the bias block. A wake boost shorts the three resistors for about 85 ns after en
 rises at ss_cold (58 ns at ff_cold), set by an 82 kohm and 1 pF delay. An NMOS on enb empties
 the delay capacitor within a few nanoseconds whenever en is low, so the boost runs in full
 after a power-down of any length and after an en edge inside the boost (benches and rows
 rewake_short and rewake_edge).
+
+The vb1 sense loop (xm1r, xm1c, the cascode node with xcx, xmx, xmy, xmz and xmh, damped by
+xrbb) is broken by Tian's method between the bias block's gate1 and the gate of xm1r in the
+sense_loop bench, on the schematic blocks with xcf1 and C_in. Its loop gain is 27.9 dB at DC
+and crosses unity at 144 MHz at tt. The phase margin is 60.7 degrees at ff_cold, the least of
+the five corners (69.8 at tt), and 64.4 to 80.3 degrees at the seven crossings (row
+sense_margin, `signoff sim signoff/lna.toml sense_loop --samples 0`).
+
+The extraction joins vss into one node, so it cannot show a drop between a replica's ground
+and its device's. The layout script computes those offsets from the drawn return paths
+(Layout, Replica ground offsets), and the bias_offset bench gives each device its offset as a
+source of -dv in series with its gate bias, which to first order is the same as raising its
+ground by dv. Each device's ground lies 0.09 to 0.17 mV below its replica's, and the
+currents of M1, M3, the M2 sink and M6 rise by 0.07 to 0.20% over the five corners, the most
+for the M2 sink at ss_cold (row replica_offset, at most 1%,
+`signoff sim signoff/lna.toml bias_offset --samples 0`). 1 mV of offset would move them by
+0.84 to 1.19%.
 
 The cascode gates of M1C and M4 take enh through a 217 ohm and 2 pF (1 pF for M4) filter.
 Without it the noise of the enable inverters reached the output through M1C, and the noise
@@ -648,8 +745,9 @@ figure was 7.5 to 10.8 dB.
 Supply decoupling
 -----------------
 
-The decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with
-200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
+Two undamped 2 pF MIMs (xdec1 and xdec2 in lna_core) sit at the vdd taps of the two stage
+loads, under the vdd pins where L_d1 and L_d2 meet the core. The decap cell holds fourteen
+7.4 pF MIM units, each with 200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
 1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
 (vdd to die vss) 0.38 to 0.71 dB over the board-side ripple at its peak over the corners on
 the extracted core, and 0.19 to 0.33 dB on the schematic (row die_vdd_peak,
@@ -722,7 +820,7 @@ A split device is represented by its first instance.
      - 159
      - 105
      - 103
-   * - ``xbias.xmsr``
+   * - ``xbuffer.xmsr``
      - sink replica
      - 201
      - 289
@@ -827,7 +925,7 @@ A split device is represented by its first instance.
      - 283
      - 555
      - 555
-   * - ``xbias.xm3r_1``
+   * - ``xgain.xm3r_1``
      - M3 replica
      - 391
      - 479
@@ -892,7 +990,7 @@ A split device is represented by its first instance.
      - 777
 
 The least is 102.7 mV, for the M1C replica xbias.xm1c at ff_hot, where the sink replica
-xbias.xmsr and the sense mirror xbias.xmp3 lie within 4.2 mV of it. At ss_cold and ss_hot
+xbuffer.xmsr and the sense mirror xbias.xmp3 lie within 4.2 mV of it. At ss_cold and ss_hot
 the tightest are the M1 replica, M1 itself and the long reference NMOS xbias.xmn2, with 114
 to 139 mV.
 
@@ -925,10 +1023,12 @@ Layout
 ------
 
 lna_core is drawn by tools/layout/lna_core.py, which `make layout` runs to write
-build/gds/lna_core.gds. The script places the cells of the five blocks, each built by its own
-script in tools/layout/ from the kit's pcells, adds C_in and wires them. The inductors are not
-part of the core. The image below (doc/img/lna_core_layout.png) is rendered from the GDS by
-tools/layout/render.py.
+build/gds/lna_core.gds, its LEF build/gds/lna_core.lef and the wire table
+build/gds/wires.inc (committed as benches/wires.inc, which `signoff run
+signoff/lna_core.toml` holds equal to the built one). The script places the cells of the five
+blocks, each built by its own script in tools/layout/ from the kit's pcells, adds C_in, xcf1,
+xdec1, xdec2 and the decap tiles, and wires them. The inductors are not part of the core. The
+image below (doc/img/lna_core_layout.png) is rendered from the GDS by tools/layout/render.py.
 
 .. image:: img/lna_core_layout.png
    :width: 100%
@@ -936,28 +1036,33 @@ tools/layout/render.py.
 Floorplan
 ~~~~~~~~~
 
-The signal row is placed along the top edge. C_in sits at the left, followed by the input
-stage, the gain stage and the buffer, 7 um apart, so that a and b pass straight from one block
-to the next. The bias block is placed below the three blocks of the signal row, and the decap
-strip fills the bottom of the core over its whole width.
+The core measures 323.89 x 497.60 um, or 1.61e5 um2 (figure lna_core.area_um2, row
+core_area, at most 2.0e5 um2). The signal path runs along the top edge, where every inductor
+port lies on the edge that faces its spiral. The left column holds C_in, with xcf1 above it at
+the vb1 pin. The input stage follows with xdec1 directly over its vdd tap, then a channel for
+the a riser, the gain stage against the top edge, a channel for the b riser, and the buffer
+with xdec2 over it beside the gain stage's vdd tap. rf_out leaves the buffer's right edge
+after 4.6 um.
 
-The decap strip is also the supply spine. vdd (TopMetal1) and vss (Metal5) enter along its
-lower edge and run across its upper edge. From there vdd rises on TopMetal1 straps at both
-sides to a rail over the signal row, and vss rises at both sides to a Metal3 band between the
-bias block and the signal row. Each block of the signal row reaches that band through Metal3
-fingers from its own vss bus.
+The bias block sits below the signal row, with its Metal4 bias tracks in a channel above it
+and a TopMetal1 vss spine under the signal row. Fourteen decap tiles of 71.2 um fill the
+rest: three in a column at the left of the bias block, three over the bias block's lower
+rows (MIM over devices and lower-metal wiring, with their damping resistors just below the
+block), and eight in two rows along the bottom. The stage loads' 2 pF MIMs sit within a few
+micrometres of their vdd pins, and the nearest bulk tile within about 100 um.
 
-The six bias lines (enh, vbs, gate1, replica1, vb3 and vb1) cross a 30 um channel between the
-bias block and the signal row on Metal4 tracks, 2.5 um wide at a 3.5 um pitch. Metal5 stubs
-join each track to the bias block below and to the blocks above. The tracks are ordered so
-that no stub rising from the bias block crosses one falling from the signal row. vb1 also
-leaves the core at the left edge on its track, for L_in.
+vss is a mesh: the TopMetal1 spine, via stacks up from each block, TopMetal1 strips to the
+gain stage and buffer, Metal3 fingers from the bias block, the two channel straps, Metal5
+straps along both side edges and the decap tiles' Metal3 lines. vdd enters at the bottom edge
+on TopMetal1 and at two TopMetal1 pins on the top edge, above xdec1 and xdec2, where the cold
+ends of L_d1 and L_d2 land.
 
-The core measures 582.80 x 521.91 um, or 3.04e5 um2 (figure lna_core.area_um2 of
-`signoff run signoff/lna_core.toml`). The decap strip, 582.80 x 177.24 um, sets the width.
-The bias block is 232.2 um wide and the signal row ends 284 um from the left edge, so a field
-of about 280 x 320 um to their right, over a quarter of the core, holds nothing but supply
-wiring.
+The spirals are meant to sit around the core as follows: L_in to the west beside the upper
+left edge (x and vb1), with the rf_in feed and L_pad from the west just below it, and fb
+joined to x outside the core; L_d1 to the north above the input stage; L_pk to the north
+above the gain stage; L_d2 to the north-east above the buffer; and L_out to the east, level
+with rf_out, returning to the vss pin just below it. Three spirals cannot stand in a row on
+a 324 um edge, so L_d1 and L_d2 spread beyond the north-west and north-east corners.
 
 Ports
 ~~~~~
@@ -975,110 +1080,194 @@ Positions are along the named edge, from the lower left corner of the core.
    * - rf_in
      - TopMetal1
      - left
-     - 446.16 to 466.16
-     - RF input, to x through C_in
+     - 389.20 to 409.20
+     - L_pad, then the pad
    * - x
-     - Metal3
+     - Metal5
      - left
-     - 425.46 to 433.06
+     - 415.40 to 423.40
      - L_in, and fb in lna
    * - fb
      - Metal5
      - left
-     - 489.71 to 497.71
+     - 426.15 to 432.15
      - x in lna, loop break in the loop bench
    * - vb1
-     - Metal4
+     - TopMetal1
      - left
-     - 395.36 to 397.86
+     - 453.80 to 473.80
      - L_in
    * - en
      - Metal3
      - left
-     - 202.34 to 204.34
+     - 165.65 to 167.65
      - enable
    * - a
      - Metal3
      - top
-     - 142.20 to 146.20
+     - 149.80 to 155.80
      - L_d1
    * - pk1
      - Metal3
      - top
-     - 185.02 to 193.02
+     - 203.82 to 211.82
      - L_pk
    * - pk2
      - Metal3
      - top
-     - 202.23 to 210.23
+     - 224.59 to 232.59
      - L_pk
    * - b
      - Metal3
      - top
-     - 224.77 to 228.77
+     - 246.23 to 252.23
      - L_d2
    * - rf_out
      - Metal5
      - right
-     - 458.76 to 464.76
+     - 431.00 to 452.20
      - L_out and the mixer
    * - vdd
      - TopMetal1
-     - bottom, right
-     - 0 to 582.80 (bottom), 180.24 to 519.91 (right)
-     - supply
+     - top, bottom
+     - 119.10 to 140.30 and 268.93 to 290.13 (top), 6.60 to 289.20 (bottom)
+     - supply, and the cold ends of L_d1 and L_d2 at the top
    * - vss
-     - Metal5, Metal3
-     - bottom, left, right
-     - 0 to 582.80 (bottom, Metal5), 180.24 to 394.36 (left, Metal5), 181.44 to 394.36
-       (right, Metal3)
-     - ground
+     - Metal5, TopMetal1
+     - left, right
+     - 0 to 372.80 (left), 0 to 430.40 (right)
+     - ground, and the cold end of L_out at the right
+
+The LEF (build/gds/lna_core.lef) gives each pin on its own metal and the rest of every metal
+layer as obstruction. Its lef check in `signoff run signoff/lna_core.toml` passes.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The extraction holds capacitance only, so tools/layout/lna_core.py computes the series
+resistance of each RF and return wire from its drawn rectangles and vias, with the typical
+sheet values of the kit's process specification (sections 2.13 and 2.14): 110 mohm per square
+for Metal1, 88 for Metal2 to Metal5, 18 for TopMetal1, 9 ohm for each of Via1 to Via4 and
+2.2 ohm for each TopVia1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Resistance (ohm)
+   * - x, pin to the input stage
+     - 0.681
+   * - fb
+     - 1.006
+   * - vb1, pin to xcf1
+     - 0.003
+   * - a
+     - 0.646
+   * - pk1, pk2
+     - 0.077 each
+   * - b
+     - 0.103
+   * - rf_out
+     - 0.030
+   * - rf_in, pin to C_in
+     - 0.003
+   * - vdd, pin to the input stage, gain stage, buffer and bias block
+     - 0.543, 0.384, 0.395, 0.264
+   * - vss, pin to the input stage, gain stage, buffer and bias block
+     - 0.160, 0.384, 0.218, 0.284
+
+The wired_sp and wired_noise benches put each of these in series with its core port
+(subcircuit lna_wired, with the worst block's value for vdd and vss) and hold S21, S11 and NF
+to the specification's limits at every corner (rows wired_s21, wired_s11 and wired_nf). At
+tt they cost 0.83 dB of S21 and 0.10 dB of NF, and at ss_hot 0.13 dB of NF
+(`signoff sim signoff/lna.toml sp wired_sp noise wired_noise --samples 0`). The old core's
+3.2 ohm vb1 strap, which gave 5.28 dB at ss_hot with 2.5 ohm, is gone: xcf1 now sits at the
+pin.
+
+Replica ground offsets
+~~~~~~~~~~~~~~~~~~~~~~
+
+The script also solves a resistor network of the drawn vss return paths with the block
+currents at tt (the input stage's M1, replica and M2 footer, the gain stage's M3 and replica,
+the buffer's M6 footer and replica, and 1.3 mA of the bias block through its Metal3 fingers;
+its return through the decap lines is left out). It gives the ground of each device less that
+of its replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device against replica
+     - Offset (mV)
+   * - M1 against xm1r
+     - -0.097
+   * - M3 against xm3r
+     - -0.145
+   * - M2 sink (at the footers' sources) against xmsr
+     - -0.168
+   * - M6 against xmsr
+     - -0.089
+
+Every replica now lies in its device's row, so the offsets are below 0.2 mV, against the
+8 mV that the old floorplan put between the signal row and the bias block's replicas. The
+bias_offset bench turns them into current errors (Bias).
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extraction of the same run gives 5.0 pF of wiring capacitance in all (figure
-lna_core.wiring_fF) and no wire resistance, because the core is extracted for capacitance
-only. The table gives the capacitance of the signal-path nodes to every other net in the
-extracted netlist of that run, the wiring inside the blocks included. The estimates are the
-wire loads that the schematic core carried before it was drawn.
+The extraction of `signoff run signoff/lna_core.toml` on the present layout gives 4.34 pF of
+wiring capacitance in all (figure lna_core.wiring_fF) and no wire resistance, because the core
+is extracted for capacitance only. The table gives the capacitance of the signal-path nodes to
+every other net in that extracted netlist, the wiring inside the blocks included, beside the
+same figure for the core of commit 9a38cfc.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Extracted (fF)
-     - Estimate (fF)
+     - Of it to vss (fF)
+     - Core of 9a38cfc (fF)
    * - x
+     - 98
+     - 75
      - 91
-     - 25
    * - a
+     - 89
+     - 56
      - 64
-     - 30
    * - b
+     - 68
+     - 28
      - 59
-     - 25
    * - vb1
+     - 107
+     - 37
      - 70
-     - 10
    * - pk1
+     - 36
+     - 28
      - 44
-     - 15
    * - pk2
+     - 35
+     - 5
      - 43
-     - 15
    * - fb
+     - 38
+     - 24
      - 33
-     - 10
    * - rf_in
      - 11
-     - 30
+     - 5
+     - 11
    * - rf_out
+     - 9
+     - 7
      - 41
-     - 25
 
-Of the 91 fF on x, 71 fF is to vss. The input network (R_F, R_L1 and L_in) is sized for the
-extracted values.
+The a and b risers climb to the top edge past the gain stage, which raises a by 25 fF and b by
+9 fF. Together with the new input network (Input as bonded), the least S21 at ss_hot from 15.70 to 14.75 dB
+(the core's own row in `signoff run signoff/lna_core.toml`), against the 10 dB limit. vb1 is
+larger because xcf1's plate is now part of the pin's wire.
 
 Matching
 ~~~~~~~~
@@ -1126,9 +1315,7 @@ The input stage is enclosed by a p+ guard ring 1 um wide, contacted on Metal1 an
 its length and joined to the stage's Metal3 vss bus, and a p tap runs beside the follower
 column. The gain stage has the same ring. The buffer has p taps above and below its transistor
 stack, each row of the bias block has its own tap strip (p to vss in the NMOS rows, n to vdd in
-the PMOS rows), and the decap strip has a p tap across its width. vss forms a mesh of the
-Metal5 spine over the decap strip, the side straps, the Metal3 band under the channel and the
-Metal3 fingers that join each block's bus to it.
+the PMOS rows), and each decap tile has its own p tap under its plate.
 
 Checks
 ~~~~~~
@@ -1146,16 +1333,22 @@ Checks
    * - LVS
      - 142 devices and 12 ports match the schematic
    * - extraction
-     - capacitance only, 5.0 pF of wiring
+     - capacitance only, 4.34 pF of wiring
+   * - lef
+     - 12 pins, each on its own net's metal, and every other metal under obstruction
+   * - rebuilt
+     - benches/wires.inc equals the one just built
    * - s21
-     - 15.70 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
+     - 14.75 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
        at the five corners, without mismatch
+   * - core_area
+     - 1.61e5 um2, limit at most 2.0e5 um2
    * - planted fault
      - xcin_plate_via_missing caught by LVS
 
 The planted fault, tests/faults/xcin_plate_via_missing.patch, leaves out the via stack between
-the Metal3 wire of x and the Metal5 bottom plate of C_in. The plate then floats and rf_in no
-longer reaches x. The faults check applies it to a copy of the project, rebuilds the core and
+the Metal3 wire of x and the Metal5 bottom plate of C_in, which also carries the x pin. The
+input stage's gate is then cut off from C_in and from the pin. The faults check applies it to a copy of the project, rebuilds the core and
 finds it in LVS, where port x lacks one cap_cmim bottom plate.
 
 Model
@@ -1175,8 +1368,17 @@ feeds are open at every frequency swept. An ac source on one port at a time give
 the core's port admittance matrix Y (ports rf_in, x, fb, vb1, a, pk1, pk2, b, rf_out and vdd,
 referred to die vss), over 1.5 to 12.5 GHz and over 100 kHz to 2.5 GHz. The noise deck gives
 the short-circuit noise current of each port from .noise through a current-controlled source,
-with x and fb summed, and the cross spectra of four port pairs from the noise of their sum
-and of one current added in quadrature through an inductor.
+with x and fb summed, and the cross spectra of five port pairs from the noise of their sum
+and of one current added in quadrature through an inductor. The pair of x and fb with rf_in
+carries the noise of C_in's series resistance, which leaves the shorted capacitor at both ends
+with opposite signs. Without it the model read the noise figure 0.3 dB high at 8.5 GHz once
+L_pad raised the impedance at the core's rf_in (tt, schematic).
+
+A third deck holds the fixture's ESD pair alone, its lines taken from benches/fixture.sp, with
+the pad at 0 V and the rails at the corner's vdd and temperature as in the amplifier. An ac
+source on the pad and then on vdd gives the pair's admittance matrix (pad and die vdd, referred
+to die vss) over the same two sweeps, and the model fits and interpolates it as it does the
+core's entries. At tt the pair is 55 fF at the pad, 22 fF of it to vdd, with little loss.
 
 Each kept entry of Y is fitted over 1.5 to 12.5 GHz as a cubic in s = j f / 7.25 GHz. Below
 1.5 GHz the model interpolates the low sweep in log frequency. The model keeps these entries:
@@ -1196,6 +1398,8 @@ Each kept entry of Y is fitted over 1.5 to 12.5 GHz as a cubic in s = j f / 7.25
        (the cascode M4)
    * - buffer
      - b, rf_out; rf_out from b (M5 through C_out); b from rf_out
+   * - sink gate line
+     - fb from b and from rf_out (M6 and the follower's sink xm2s share vbs)
    * - supply
      - vdd with itself and with every port
 
@@ -1206,7 +1410,11 @@ Equations
 
 The stages are joined as y-parameter two-ports on the nodes they share, with the inductors,
 the bond wire, the paddle, the pad and the two 50-ohm ports as branches (model/network.py).
-Die vdd and the board ground are nodes of their own. The stage currents return through the
+Die vdd, the pad and the board ground are nodes of their own. L_pad is read from lna_open in
+circuits/lna.sp with the loss of the other inductors, and joins the pad to the core's rf_in.
+The ESD pair is stamped as a two-port on the pad and die vdd, so it loads the input in S11,
+S21 and the noise figure and couples the die rail to the pad in the supply gain. Its loss adds
+thermal noise as that of any passive two-port. The stage currents return through the
 bond wire and the paddle, and taking them as ideal grounds moved S21 by 2 dB at 7 GHz (see
 doc/design_notes.rst).
 
@@ -1226,8 +1434,10 @@ Agreement
 ~~~~~~~~~
 
 The bench runs the same netlist on transistors in the fixture (sp, noise and supply decks as
-in benches/) and prints the differences. From `signoff sim signoff/lna.toml model --samples 0
---out build/pulse-trains` (inside `make pulse-trains`), extracted layout:
+in benches/) and prints the differences. These decks take subcircuit lna from circuits/lna.sp
+and the whole fixture from benches/fixture.sp, so they hold the amplifier exactly as the
+benches do. From `signoff sim signoff/lna.toml model --samples 0 --out build/pulse-trains`
+(inside `make pulse-trains`), extracted layout before L_pad and the ESD pair:
 
 .. list-table::
    :header-rows: 1
@@ -1274,6 +1484,52 @@ the band and on NF. The S11 error is largest where S11 is deep, near -16 dB at m
 where a small error in the input admittance moves the dB figure most. At the band's upper edge,
 where S11 is worst, the model reads 0.22 to 0.48 dB lower (better) than the transistors, so
 its S11 row carries that much less margin than it shows. The model's own rows
-(model_s21_min, model_s11 and model_nf) hold the specification's limits on its figures, and
-the planted fault l_in_decimal_slip (L_in written as 8.3 nH) fails model_s11 at every corner,
-with S11 of -3.1 to -2.8 dB.
+(model_s21_min, model_s11 and model_nf) hold the specification's limits on its figures.
+
+With L_pad, the ESD pair and L_in of 1.2 nH, the core awaits its new layout. From
+`signoff sim signoff/lna.toml model --corner CORNER --schematic --samples 0`, schematic of
+lna_core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 error at 7.25 GHz (dB)
+     - S21 error over the band (dB)
+     - S11 error over the band (dB)
+     - NF error over the band (dB)
+     - Supply gain error (dB)
+   * - tt
+     - 0.06
+     - 0.06
+     - 0.86
+     - 0.01
+     - 0.13
+   * - ss_cold
+     - 0.04
+     - 0.06
+     - 1.19
+     - 0.01
+     - 0.13
+   * - ss_hot
+     - 0.02
+     - 0.04
+     - 0.92
+     - 0.01
+     - 0.11
+   * - ff_cold
+     - 0.10
+     - 0.11
+     - 0.66
+     - 0.00
+     - 0.15
+   * - ff_hot
+     - 0.08
+     - 0.09
+     - 0.75
+     - 0.00
+     - 0.13
+
+The model's S11 is greatest at ff_cold, -14.05 dB against -14.05 dB on the transistors. The
+planted fault l_in_decimal_slip (L_in written as 12 nH for 1.2 nH) fails model_s11 at every
+corner on the schematic, with S11 of -7.19 to -6.66 dB.

@@ -448,3 +448,24 @@ narrowed to 4.8 um, against the 100 mV row, and were not kept either
 108 s), and a third, at commit d1711d9, 1632 s (27.2 minutes; spec 1469 s, faults 106 s).
 The same circuits thus land on either side of 30 minutes, and ci_time stays in
 signoff/pending with its three attempts.
+
+Input as bonded
+---------------
+
+With the kit's 2 kV ESD pair at the pad, about 53 fF beside the pad's 50 fF, S11 at ss_cold
+rose to -7.58 dB at 8.5 GHz on the core of commit fd93b53, whose input network had been
+centred on the bare pad (`signoff sim signoff/lna.toml sp --corner ss_cold` with the pair in
+the fixture). The match was already weakest at the top of the band, where the core's input is
+capacitive, and the pad's susceptance (0.28 of 1/Z0 at 8.5 GHz) adds to it.
+
+Lowering L_in alone moved the match up but cost noise: 0.75 nH gave -9.17 dB and NF 4.95 dB at
+ss_hot, 0.7 nH -10.61 dB and 5.21 dB, because the shunt loss of a smaller L_in is a lower
+resistance across the input. A series L_pad at the old L_in bought match for noise as well:
+0.4 nH gave -12.99 dB and 4.96 dB. Raising both together improved both, because the larger
+L_in makes the core's input capacitive across the upper band, where L_pad then completes a
+low-pass ladder with the pad, and because its own loss term falls. L_in of 1.2 nH with L_pad of
+0.7 nH gave -12.07 dB (-11.24 dB with 50 fF more at the pad) and 4.48 dB. The sweeps ran on the
+extracted core of commit fd93b53 with `--at`, at ss_cold for S11 and ss_hot and ff_hot for the
+noise figure, and are tabulated in doc/design.rst, Input as bonded. The same core with the new
+input gave a wake of 117.1 ns at ss_cold, a loop margin of 101 degrees at ff_cold and a
+power-down current of 0.85 uA at ff, 85 C and 1.32 V.

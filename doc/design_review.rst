@@ -6,7 +6,9 @@ calculation. Each finding below has a failing case, a fix as built and the run t
 it. A second reading of the plan added case R1, which concerns the wake measurement. Cases R2
 to R8 come from simulations of the first landed circuit, with probe copies of its benches.
 Runs named as `BENCH at CORNER` are `signoff sim signoff/lna.toml BENCH --corner CORNER` on
-the schematic.
+the schematic. Cases R9 to R14 come from simulations of the drawn core of commit fd93b53 under
+the conditions of the bonded part, and case P4 from a reading of the plan for it; their fixes
+are covered by runs on the present extracted core unless the row names the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,9 @@ the schematic.
      - On the extracted core (x carries 92 fF against the 25 fF estimate) S11 first reached
        -7.64 dB and NF 5.21 dB at ss_hot. The stage-1 load R_L1 went from 154 to 310 ohm and
        R_F from 212 to 340 ohm, which raises the loop gain and holds R_in, and L_in went from
-       1.0 to 0.83 nH. S11 is -8.99 dB or lower at every corner, against the aim of -10 dB.
+       1.0 to 0.83 nH. S11 was then -8.99 dB or lower at every corner on the core of commit
+       50dadb6 and -8.87 dB on that of 9a38cfc, against the aim of -10 dB. The input network
+       was re-centred for the pad's ESD pair afterwards (R9).
      - sp at every corner on the extracted core (row s11); the trade of L_in against noise is
        in doc/design_notes.rst, and the aim is listed in signoff/pending.
    * - R4
@@ -156,3 +160,69 @@ the schematic.
        tt.
      - rewake_short and rewake_edge at every corner (rows of the same names), and the records in
        tests/test_post.py.
+   * - R9
+     - ss_cold, the kit's 2 kV ESD pair (diodevdd_2kv, diodevss_2kv, about 53 fF) at rf_in
+       beside the 50 fF pad: S11 -7.58 dB at 8.5 GHz on the core of commit fd93b53.
+     - high
+     - The fixture carries the pair on the die rails. A 0.7 nH L_pad between the pad and C_in
+       forms a low-pass section with the pad, and L_in is raised from 0.83 to 1.2 nH, which
+       also lowers its noise term (doc/design.rst, Input as bonded). On the present core S11
+       is -10.82 dB at ss_cold, and -10.15 dB with 50 fF more at the pad; NF is 4.54 dB at
+       ss_hot.
+     - sp and noise at every corner (rows s11, nf and s11_pad with pad_extra = 50f).
+   * - R10
+     - ss_hot, 2.5 ohm in series at vb1 (the drawn strap from the bias block's xcf1 was about
+       3.2 ohm): NF 5.28 dB at 6.0 GHz and 0.55 dB less S21. The capacitance-only extraction
+       shows none of it.
+     - high
+     - xcf1, L_in's RF ground, sits in lna_core at the vb1 pin (0.003 ohm). The layout script
+       computes every RF and return wire's resistance from its drawn geometry, and lna_wired
+       puts them at the core's ports: NF 4.67 dB at ss_hot and 16.13 dB of S21 at tt.
+     - wired_sp and wired_noise at every corner (rows wired_s21, wired_s11 and wired_nf), the
+       resistance table in doc/design.rst (Layout, Wire resistance), and the rebuilt check on
+       benches/wires.inc.
+   * - R11
+     - ss_hot, 8 mV between the signal row's vss and the bias block's: M3 -8.3% and the sinks
+       -7.7%, because their replicas sat in the bias block.
+     - high
+     - M3's replica moves beside M3 in the gain stage and the sink replica beside M6 in the
+       buffer, each at its device's finger width and orientation, as M1's was; vss is a mesh
+       on the upper metals. The offsets between each device and its replica are -0.09 to
+       -0.17 mV, and the currents move by 0.07 to 0.20%.
+     - bias_offset at every corner (row replica_offset, at most 1%), with the offsets that
+       tools/layout/lna_core.py writes into benches/wires.inc.
+   * - R12
+     - ss_cold, rf_out's 300 um Metal5 run as 4.4 ohm and 0.25 nH: S21 0.5 dB lower. All
+       decoupling sat 250 to 340 um from the stage loads, and a quarter of the 0.304 mm2 core
+       was empty.
+     - medium
+     - A compact floorplan of 0.161 mm2: rf_out leaves the buffer's edge after 4.6 um
+       (0.03 ohm), 2 pF MIMs sit at the two load taps under their vdd pins, and the bulk
+       tiles surround and overlap the bias block. Each inductor port faces its spiral.
+     - `signoff run signoff/lna_core.toml` (rows s21 and core_area, DRC, LVS, lef), and
+       wired_sp.
+   * - R13
+     - None seen: the vb1 sense loop's phase margin was in no bench.
+     - medium
+     - The sense_loop bench breaks the loop by Tian's method at the gate of xm1r. Its margin
+       is 60.7 degrees at ff_cold, the least of the five corners, and 64.4 degrees or more at
+       the seven crossings, with no change to the loop.
+     - sense_loop at every corner (row sense_margin, 45 degrees or more), on the schematic
+       blocks.
+   * - R14
+     - Every row of lna printed "met on the schematic", though the decks held the extracted
+       core, because the fixture's kit cell sg13g2_buf_1 had no layout listed.
+     - low
+     - signoff/lna.toml lists sg13g2_buf_1 with the kit's GDS and SPICE, so signoff extracts it
+       and the rows of lna_core's benches print "met". The bias block's own rows stay on the
+       schematic and say so in their about.
+     - every row of `signoff run signoff/lna.toml`.
+   * - P4
+     - R11 again: the extraction joins vss into one node, so a resistor at the vss port
+       moves a replica and its device together and shows no error.
+     - high
+     - The layout script solves the drawn vss return paths with the block currents at tt for
+       the offset between each replica and its device, and the bias_offset bench applies them
+       to the bias block at every corner.
+     - bias_offset (row replica_offset) and the offset table in doc/design.rst (Layout,
+       Replica ground offsets).

@@ -12,7 +12,7 @@ from measure.noise import noise_figure_db
 from measure.report import print_figure
 
 from . import decks
-from .circuit import fixture, inductors
+from .circuit import fixture, inductors, pad_inductor
 from .lna import CENTER_HZ, CoreData, Lna
 
 BAND = (6.0e9, 8.5e9)
@@ -47,20 +47,29 @@ def alive(folder, name):
     return op
 
 
-def admittances(folder, kind):
+def admittances(folder, kind, prefix="y", sources=None):
+    sources = sources or {port: decks.source(port) for port in decks.PORTS}
     matrix = None
-    for column, port in enumerate(decks.PORTS):
-        data = read_wrdata(folder / f"y_{port}_{kind}.dat")
+    for column, port in enumerate(sources):
+        name = f"{prefix}_{port}_{kind}.dat"
+        data = read_wrdata(folder / name)
         f = data["frequency"].real
         if matrix is None:
             scale = f
-            matrix = np.zeros((len(f), len(decks.PORTS), len(decks.PORTS)), complex)
+            matrix = np.zeros((len(f), len(sources), len(sources)), complex)
         elif not np.array_equal(f, scale):
-            raise InputError(f"y_{port}_{kind}.dat: frequencies differ from the first port's")
-        for row, other in enumerate(decks.PORTS):
-            # current into the core at each port
-            matrix[:, row, column] = -data[f"i({decks.source(other)})"]
+            raise InputError(f"{name}: frequencies differ from the first port's")
+        for row, source in enumerate(sources.values()):
+            # current into the block at each port
+            matrix[:, row, column] = -data[f"i({source})"]
     return scale, matrix
+
+
+def esd_admittances(folder, kind, f_core):
+    f, matrix = admittances(folder, kind, "esd", decks.ESD_SOURCES)
+    if not np.array_equal(f, f_core):
+        raise InputError(f"esd admittances ({kind}) and the core's differ in frequency")
+    return matrix
 
 
 def noise_currents(folder):
@@ -97,11 +106,14 @@ def main():
     f_low, y_low = admittances(folder, "low")
     ngspice(folder, "noise_currents", decks.noise_deck(header, netlist))
     f_noise, spectra, cross = noise_currents(folder)
+    ngspice(folder, "esd", decks.esd_deck(header))
+    esd_rf = esd_admittances(folder, "rf", f_rf)
+    esd_low = esd_admittances(folder, "low", f_low)
 
     model = Lna(CoreData(
         f_rf=f_rf, y_rf=y_rf, f_low=f_low, y_low=y_low, f_noise=f_noise, noise=spectra,
         cross=cross, temperature_k=float(env["SIGNOFF_TEMP"]) + 273.15,
-        inductors=inductors(), fixture=fixture(),
+        inductors=[*inductors(), pad_inductor()], fixture=fixture(), esd_rf=esd_rf, esd_low=esd_low,
     ))
     (folder / "model.json").write_text(model.to_json())
 

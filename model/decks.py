@@ -1,4 +1,8 @@
+import os
 from pathlib import Path
+
+from measure.errors import InputError
+from measure.ngspice import read_lines
 
 from .circuit import ROOT, inductors
 
@@ -7,6 +11,11 @@ RF_SWEEP = "lin 12 1.5e9 12.5e9"
 LOW_SWEEP = "dec 10 1e5 2.5e9"
 BAND_SWEEP = "lin 11 6e9 8.5e9"
 SUPPLY_SWEEP = "dec 50 1e6 1e9"
+
+# the corner's diode library holds the esd pair, so the fixture's own include is left out
+ESD_LIBRARY = "sg13g2_esd.lib"
+ESD_SOURCES = {"pad": "vesd_pad", "vdd": "vesd_vdd"}
+KIT_FILES = {"sg13g2_stdcell.spice": "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}
 
 # noise currents of the shorted ports, x and fb summed as the amplifier joins them
 NOISE_PORTS = {
@@ -20,7 +29,7 @@ NOISE_PORTS = {
     "rf_out": ("rf_out",),
     "vdd": ("vdd",),
 }
-NOISE_PAIRS = (("xfb", "a"), ("a", "pk1"), ("pk2", "b"), ("b", "rf_out"))
+NOISE_PAIRS = (("xfb", "a"), ("xfb", "rf_in"), ("a", "pk1"), ("pk2", "b"), ("b", "rf_out"))
 QUADRATURE_H = 21.952e-12  # omega l = 1 at 7.25 ghz
 
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -115,10 +124,10 @@ def reference_deck(header, netlist, kind):
         f"lna on transistors in its fixture, {kind}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'circuits' / 'inductor.sp'}",
-        "xcore rf_in rf_out vdd vdd vss x x vb1 a pk1 pk2 b lna_core",
-        "xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors",
-        *fixture_lines(),
+        *project_lines(ROOT / "circuits" / "lna.sp", dropped=("lna_core.sp",)),
+        *project_lines(ROOT / "benches" / "fixture.sp", dropped=(ESD_LIBRARY,)),
+        "xdut rf_in rf_out en vdd vss lna",
+        "ven en_pwl 0 {vdd}",
     ]
     if kind == "sp":
         lines += [
@@ -149,12 +158,65 @@ def reference_deck(header, netlist, kind):
     return lines + [*CONTROL, "op", *analysis, ".endc", ".end"]
 
 
-def fixture_lines():
-    return [
-        line.split(";")[0].strip()
-        for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines()
-        if line.split() and line.split()[0] in ("lbond", "rbond", "lpaddle", "rpaddle", "cpad")
+def esd_deck(header):
+    """The fixture's esd pair alone, pad at 0 V and rails at the corner's vdd."""
+    currents = " ".join(f"i({source})" for source in ESD_SOURCES.values())
+    lines = [
+        "esd pair at the pad",
+        f".include {header}",
+        *esd_lines(),
+        "vvss vss 0 0",
+        "vesd_pad rf_in vss dc 0 ac 0",
+        "vesd_vdd vdd vss dc {vdd} ac 0",
+        *CONTROL,
+        "op",
     ]
+    for port, source_name in ESD_SOURCES.items():
+        lines += [
+            f"alter {source_name} ac = 1",
+            f"ac {RF_SWEEP}",
+            f"wrdata esd_{port}_rf.dat {currents}",
+            f"ac {LOW_SWEEP}",
+            f"wrdata esd_{port}_low.dat {currents}",
+            f"alter {source_name} ac = 0",
+        ]
+    return lines + [".endc", ".end"]
+
+
+def esd_lines(path=ROOT / "benches" / "fixture.sp"):
+    """The fixture's subcircuits at the pad, each of which must sit on the pad and the die rails."""
+    found = []
+    for line in read_lines(path):
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x") or "rf_in" not in words[1:-1]:
+            continue
+        if not set(words[1:-1]) <= {"rf_in", "vdd", "vss"}:
+            raise InputError(f"{path}: {words[0]} reaches beyond the pad and the die rails")
+        found.append(" ".join(words))
+    if not found:
+        raise InputError(f"{path}: no esd device at rf_in")
+    return found
+
+
+def project_lines(path, dropped=()):
+    """A circuit file's lines for a deck elsewhere, its includes made absolute or dropped."""
+    lines = []
+    for line in read_lines(path):
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            lines.append(line)
+            continue
+        name = os.path.expandvars(words[1].strip("'\""))
+        if Path(name).name in dropped:
+            continue
+        if name in KIT_FILES:
+            target = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / KIT_FILES[name]
+        else:
+            target = Path(path).parent / name
+        if not target.is_file():
+            raise InputError(f"{path}: included file {name} not found")
+        lines.append(f".include {target}")
+    return lines
 
 
 def write(path, lines):

@@ -6,7 +6,7 @@ import numpy as np
 from measure.errors import InputError, UndecidedError
 
 from .circuit import Fixture, Inductor
-from .decks import NOISE_PAIRS, NOISE_PORTS, PORTS
+from .decks import ESD_SOURCES, NOISE_PAIRS, NOISE_PORTS, PORTS
 from .network import BOLTZMANN, Network, series_admittance, thermal_current_psd
 
 CENTER_HZ = 7.25e9
@@ -28,11 +28,14 @@ STAGES = {
         ("pk1", "a"), ("a", "pk1"), ("pk1", "pk1"), ("pk2", "pk2"), ("b", "pk2"), ("pk2", "b"),
     ],
     "buffer": [("b", "b"), ("rf_out", "b"), ("b", "rf_out"), ("rf_out", "rf_out")],
+    # m6 and the follower's sink share vbs, which carries the buffer back into fb
+    "sink gate line": [("fb", "b"), ("fb", "rf_out")],
     "supply": [("vdd", "vdd")] + [
         entry for node in PORTS[:-1] for entry in ((node, "vdd"), ("vdd", node))
     ],
 }
-NODES = [*PORTS, "gnd"]
+NODES = [*PORTS, "pad", "gnd"]
+ESD_PORTS = tuple(ESD_SOURCES)
 
 
 def fit_polynomial(f, y, order=FIT_ORDER):
@@ -66,15 +69,23 @@ class CoreData:
     temperature_k: float
     inductors: list
     fixture: Fixture
+    esd_rf: np.ndarray
+    esd_low: np.ndarray
 
 
 class Lna:
     def __init__(self, data):
         self.data = data
-        count = len(PORTS)
-        if data.y_rf.shape[1:] != (count, count) or data.y_low.shape[1:] != (count, count):
-            raise InputError("admittance matrices do not match the core's ports")
-        for name, values in (("y_rf", data.y_rf), ("y_low", data.y_low)):
+        count, pair = len(PORTS), len(ESD_PORTS)
+        shapes = {
+            "y_rf": (data.y_rf, (len(data.f_rf), count, count)),
+            "y_low": (data.y_low, (len(data.f_low), count, count)),
+            "esd_rf": (data.esd_rf, (len(data.f_rf), pair, pair)),
+            "esd_low": (data.esd_low, (len(data.f_low), pair, pair)),
+        }
+        for name, (values, shape) in shapes.items():
+            if values.shape != shape:
+                raise InputError(f"{name} has shape {values.shape}, not {shape}")
             if not np.all(np.isfinite(values)):
                 raise InputError(f"{name} holds a value that is not finite")
         self.kept = [entry for entries in STAGES.values() for entry in entries]
@@ -82,17 +93,28 @@ class Lna:
             (row, column): fit_polynomial(data.f_rf, data.y_rf[:, PORTS.index(row), PORTS.index(column)])
             for row, column in self.kept
         }
+        self.esd_coefficients = fit_polynomial(data.f_rf, data.esd_rf.reshape(len(data.f_rf), -1))
+
+    def _fitted(self, f, coefficients, low):
+        if f >= RF_FROM_HZ:
+            if f > self.data.f_rf[-1] * 1.05:
+                raise UndecidedError(f"{f:g} Hz lies above the admittances fitted")
+            return polynomial(coefficients, f)
+        if f < self.data.f_low[0]:
+            raise UndecidedError(f"{f:g} Hz lies below the admittances simulated")
+        return _interp_complex(np.log(f), np.log(self.data.f_low), low)
 
     # core admittances
     def core(self, f, row, column):
         i, j = PORTS.index(row), PORTS.index(column)
-        if f >= RF_FROM_HZ:
-            if f > self.data.f_rf[-1] * 1.05:
-                raise UndecidedError(f"{f:g} Hz lies above the admittances fitted")
-            return polynomial(self.coefficients[(row, column)], f)
-        if f < self.data.f_low[0]:
-            raise UndecidedError(f"{f:g} Hz lies below the admittances simulated")
-        return _interp_complex(np.log(f), np.log(self.data.f_low), self.data.y_low[:, i, j])
+        return self._fitted(f, self.coefficients[(row, column)], self.data.y_low[:, i, j])
+
+    def esd(self, f):
+        """Admittance matrix of the esd pair, ports pad and die vdd referred to die vss."""
+        pair = len(ESD_PORTS)
+        low = self.data.esd_low.reshape(len(self.data.f_low), -1)
+        values = [self._fitted(f, self.esd_coefficients[:, k], low[:, k]) for k in range(pair * pair)]
+        return np.array(values).reshape(pair, pair)
 
     def network(self, f):
         omega = 2 * np.pi * f
@@ -103,17 +125,18 @@ class Lna:
         for inductor in self.data.inductors:
             net.branch(inductor.p, inductor.n, series_admittance(inductor.resistance, inductor.inductance, omega=omega))
         fixture = self.data.fixture
-        net.branch("rf_in", "vss", 1j * omega * fixture.pad_c)
+        net.branch("pad", "vss", 1j * omega * fixture.pad_c)
+        net.two_port(*ESD_PORTS, *self.esd(f).flat)
         net.branch("gnd", "vss", series_admittance(fixture.paddle_r, fixture.paddle_l, omega=omega))
         net.branch("vdd", "gnd", series_admittance(fixture.bond_r, fixture.bond_l, omega=omega))
         net.branch("rf_out", "vss", 1.0 / Z0)
-        net.branch("rf_in", "gnd", 1.0 / Z0)
+        net.branch("pad", "gnd", 1.0 / Z0)
         return net
 
     # small-signal figures
     def s_parameters(self, f):
-        v = self.network(f).solve({"rf_in": 1.0 / Z0, "gnd": -1.0 / Z0})
-        s11 = 2.0 * (v["rf_in"] - v["gnd"]) - 1.0
+        v = self.network(f).solve({"pad": 1.0 / Z0, "gnd": -1.0 / Z0})
+        s11 = 2.0 * (v["pad"] - v["gnd"]) - 1.0
         s21 = 2.0 * v["rf_out"]
         return s11, s21
 
@@ -131,7 +154,7 @@ class Lna:
             raise UndecidedError(f"{f:g} Hz lies outside the noise simulated")
         net = self.network(f)
         transfer = {node: net.transimpedance(node, "rf_out", "vss") for node in set(NODES) - {"gnd"}}
-        source = net.solve({"rf_in": 1.0, "gnd": -1.0})["rf_out"]
+        source = net.solve({"pad": 1.0, "gnd": -1.0})["rf_out"]
         reference = 4 * BOLTZMANN * T0 / Z0 * abs(source) ** 2
         node_of = {name: ports[0] for name, ports in NOISE_PORTS.items()}
 
@@ -149,6 +172,12 @@ class Lna:
             y = series_admittance(inductor.resistance, inductor.inductance, omega=omega)
             zt = net.solve({inductor.p: 1.0, inductor.n: -1.0})["rf_out"]
             terms[inductor.name] = thermal_current_psd(y, data.temperature_k) * abs(zt) ** 2
+
+        # loss of the esd pair, as thermal noise of a passive two-port
+        y = self.esd(f)
+        zt = np.array([transfer[port] for port in ESD_PORTS])
+        correlation = 2 * BOLTZMANN * data.temperature_k * (y + y.conj().T)
+        terms["esd"] = float(np.real(zt @ correlation @ zt.conj()))
         return {name: value / reference for name, value in terms.items()}
 
     def nf_db(self, f):
@@ -166,7 +195,7 @@ class Lna:
         """
         gm1 = self.core(f, "a", "x")
         net = self.network(f)
-        v = net.solve({"rf_in": 1.0 / Z0, "gnd": -1.0 / Z0})
+        v = net.solve({"pad": 1.0 / Z0, "gnd": -1.0 / Z0})
         a1 = v["a"] / v["x"]
         y_feedback = self.core(f, "fb", "fb")
         a2 = -self.core(f, "fb", "a") / y_feedback
@@ -188,6 +217,8 @@ class Lna:
             "temperature_k": data.temperature_k,
             "inductors": [asdict(inductor) for inductor in data.inductors],
             "fixture": asdict(data.fixture),
+            "esd_rf": [data.esd_rf.real.tolist(), data.esd_rf.imag.tolist()],
+            "esd_low": [data.esd_low.real.tolist(), data.esd_low.imag.tolist()],
         }
         return json.dumps(record)
 
@@ -206,6 +237,8 @@ class Lna:
                 temperature_k=float(record["temperature_k"]),
                 inductors=[Inductor(**item) for item in record["inductors"]],
                 fixture=Fixture(**record["fixture"]),
+                esd_rf=np.array(record["esd_rf"][0]) + 1j * np.array(record["esd_rf"][1]),
+                esd_low=np.array(record["esd_low"][0]) + 1j * np.array(record["esd_low"][1]),
             )
         except (KeyError, TypeError, ValueError, IndexError) as error:
             raise InputError(f"model record unreadable: {error}") from None

@@ -3,8 +3,8 @@ import pytest
 
 from measure.errors import InputError, UndecidedError
 from model import bench, decks
-from model.circuit import Fixture, Inductor, fixture, inductors, spice_number
-from model.lna import CoreData, Lna
+from model.circuit import Fixture, Inductor, fixture, inductors, pad_inductor, spice_number
+from model.lna import T0, CoreData, Lna
 from model.network import Network, s_parameters
 
 Z0 = 50.0
@@ -66,7 +66,8 @@ def test_floating_node_refused():
 
 
 def flat_core(gm=0.05, r_load=300.0, r_feedback=200.0, a2=0.9):
-    """A core with hand-set admittances, flat in frequency, and open inductors."""
+    """A core with hand-set admittances, flat in frequency, open inductors, a shorted pad
+    inductor and no esd pair."""
     ports = decks.PORTS
     y = np.zeros((len(ports), len(ports)), complex)
 
@@ -98,9 +99,22 @@ def flat_core(gm=0.05, r_load=300.0, r_feedback=200.0, a2=0.9):
         cross={pair: np.zeros(len(f_noise), complex) for pair in decks.NOISE_PAIRS},
         temperature_k=300.0,
         inductors=[Inductor(f"xl{k}", p, n, 1.0, 0.0) for k, (p, n) in
-                   enumerate((("x", "vb1"), ("a", "vdd"), ("pk1", "pk2"), ("b", "vdd"), ("rf_out", "vss")))],
+                   enumerate((("x", "vb1"), ("a", "vdd"), ("pk1", "pk2"), ("b", "vdd"), ("rf_out", "vss")))]
+        + [Inductor("xl_pad", "pad", "rf_in", 1e-15, 0.0)],
         fixture=Fixture(bond_l=1.0, bond_r=0.0, paddle_l=1e-18, paddle_r=1e-6, pad_c=0.0),
+        esd_rf=np.zeros((len(f_rf), 2, 2), complex),
+        esd_low=np.zeros((len(f_low), 2, 2), complex),
     )
+
+
+def with_esd(data, pad_pad=lambda f: 0 * f, pad_vdd=lambda f: 0 * f):
+    """The esd pair as a shunt from the pad to vss and a branch from the pad to vdd."""
+    for f, matrix in ((data.f_rf, data.esd_rf), (data.f_low, data.esd_low)):
+        shunt, branch = pad_pad(f), pad_vdd(f)
+        matrix[:, 0, 0] = shunt + branch
+        matrix[:, 0, 1] = matrix[:, 1, 0] = -branch
+        matrix[:, 1, 1] = branch
+    return data
 
 
 def test_input_impedance_hand_case():
@@ -203,11 +217,46 @@ def test_bench_needs_its_environment(monkeypatch):
         bench.environment()
 
 
+def test_esd_capacitance_acts_as_pad_capacitance():
+    capacitance = 55e-15
+    on_pad = flat_core()
+    on_pad.fixture = Fixture(bond_l=1.0, bond_r=0.0, paddle_l=1e-18, paddle_r=1e-6, pad_c=capacitance)
+    as_esd = with_esd(flat_core(), pad_pad=lambda f: 2j * np.pi * f * capacitance)
+    for f in (2e9, 7.25e9):
+        expected = Lna(on_pad).s_parameters(f)
+        found = Lna(as_esd).s_parameters(f)
+        assert found[0] == pytest.approx(expected[0], rel=1e-9)
+        assert found[1] == pytest.approx(expected[1], rel=1e-9)
+    assert found[0] != pytest.approx(Lna(flat_core()).s_parameters(7.25e9)[0], rel=1e-3)
+
+
+def with_forward_path(data, gm=0.05):
+    """Transconductances from a to rf_out through a shorted peaking inductor."""
+    for row, column in (("pk1", "a"), ("b", "pk2"), ("rf_out", "b")):
+        for y in (data.y_rf, data.y_low):
+            y[:, decks.PORTS.index(row), decks.PORTS.index(column)] = -gm
+    data.inductors = [Inductor(i.name, i.p, i.n, 1e-15, 0.0) if i.p == "pk1" else i for i in data.inductors]
+    return data
+
+
+def test_esd_loss_is_noisy_and_its_rail_end_on_vdd():
+    # 1 ms at the pad beside the 50-ohm source: its noise over the source's is g z0 t / t0
+    lossy = Lna(with_esd(with_forward_path(flat_core()), pad_pad=lambda f: 1e-3 + 0 * f))
+    assert lossy.noise_terms(7.25e9)["esd"] == pytest.approx(1e-3 * Z0 * 300.0 / T0, rel=1e-4)
+    rail = Lna(with_esd(with_forward_path(flat_core()), pad_vdd=lambda f: 2j * np.pi * f * 1e-12))
+    assert abs(rail.supply_gain(2e9)) > 10 * abs(Lna(with_forward_path(flat_core())).supply_gain(2e9))
+
+
 def test_circuit_files_read():
     found = {inductor.name: inductor for inductor in inductors()}
-    assert found["xl_in"].inductance == pytest.approx(0.83e-9)
+    assert set(found) == {"xl_in", "xl_d1", "xl_pk", "xl_d2", "xl_out"}
+    assert found["xl_in"].inductance == pytest.approx(1.2e-9)
     # q of 10 at 7.25 ghz
     assert found["xl_d1"].resistance == pytest.approx(2 * np.pi * 7.25e9 * 1.2e-9 / 10, rel=1e-3)
+    pad = pad_inductor()
+    assert (pad.p, pad.n) == ("pad", "rf_in")
+    assert pad.inductance == pytest.approx(0.7e-9)
+    assert pad.resistance == pytest.approx(2 * np.pi * 7.25e9 * 0.7e-9 / 10, rel=1e-3)
     board = fixture()
     assert board.bond_l == pytest.approx(1e-9)
     assert board.pad_c == pytest.approx(50e-15)
@@ -215,8 +264,9 @@ def test_circuit_files_read():
 
 def test_garbled_circuit_files_refused(tmp_path):
     path = tmp_path / "inductor.sp"
-    path.write_text(".subckt inductors x vb1\nxl_in x vb1 inductor\n.ends\n")
-    with pytest.raises(InputError):
+    path.write_text(".subckt inductor p n l=1n\nr1 mid n {4.5553e9*l}\n.ends\n"
+                    ".subckt inductors x vb1\nxl_in x vb1 inductor\n.ends\n")
+    with pytest.raises(InputError, match="unread inductor line"):
         inductors(path)
     board = tmp_path / "fixture.sp"
     board.write_text("lbond vdd_board vdd_wire 1n\n")
@@ -224,3 +274,76 @@ def test_garbled_circuit_files_refused(tmp_path):
         fixture(board)
     with pytest.raises(InputError):
         spice_number("1x")
+
+
+LNA_OPEN = """.subckt lna_open rf_in rf_out en vdd vss x fb
+{pad}
+xcore core_in rf_out en vdd vss x fb vb1 a pk1 pk2 b lna_core
+xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
+.ends lna_open
+"""
+
+
+def test_pad_inductor_read(tmp_path):
+    path = tmp_path / "lna.sp"
+    path.write_text(LNA_OPEN.format(pad="xl_pad rf_in core_in inductor l=0.45n ; comment"))
+    pad = pad_inductor(path)
+    assert pad.inductance == pytest.approx(0.45e-9)
+    assert pad.resistance == pytest.approx(4.5553e9 * 0.45e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "xl_pad rf_in core_in inductor 0.7n",
+    "xl_pad rf_in core_in inductor l=0.7q",
+    "xl_pad rf_in core_in inductr l=0.7n",
+    "xl_pad rf_in x inductor l=0.7n",
+    "* xl_pad rf_in core_in inductor l=0.7n",
+])
+def test_pad_inductor_garbled_or_missing_refused(tmp_path, line):
+    path = tmp_path / "lna.sp"
+    path.write_text(LNA_OPEN.format(pad=line))
+    with pytest.raises(InputError):
+        pad_inductor(path)
+
+
+def test_fixture_extra_pad_capacitance(tmp_path):
+    board = tmp_path / "fixture.sp"
+    lines = ["lbond a b 1n", "rbond b c 0.1", "lpaddle vss p 0.1n", "rpaddle p 0 0.01", "cpad rf_in vss 50f"]
+    board.write_text("\n".join([*lines, "cpad_extra rf_in vss {pad_extra}", ".param pad_extra = 20f"]) + "\n")
+    assert fixture(board).pad_c == pytest.approx(70e-15)
+    board.write_text("\n".join([*lines, "cpad_extra rf_in vss {other}"]) + "\n")
+    with pytest.raises(InputError):
+        fixture(board)
+
+
+def test_reference_deck_holds_the_benches_amplifier(tmp_path, monkeypatch):
+    cells = tmp_path / "ihp-sg13g2" / decks.KIT_FILES["sg13g2_stdcell.spice"]
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    for kind in ("sp", "noise", "psr"):
+        lines = decks.reference_deck("header.spice", "cells.spice", kind)
+        bench = (decks.ROOT / "benches" / f"{kind}.sp").read_text().splitlines()
+        assert [line for line in bench if line.startswith("xdut")][0] in lines
+        names = [line.split()[0] for line in lines if line.split()]
+        for name in ("xl_pad", "xcore", "cpad", "cpad_extra", "xesd_vdd", "xesd_vss", "xen_driver"):
+            assert name in names
+        includes = [line for line in lines if line.startswith(".include")]
+        assert not any(line.endswith(("lna_core.sp", decks.ESD_LIBRARY)) for line in includes)
+        assert f".include {cells}" in includes
+
+
+def test_esd_deck_takes_the_fixtures_pair():
+    lines = decks.esd_deck("header.spice")
+    assert "xesd_vdd vdd rf_in vss diodevdd_2kv" in lines
+    assert "xesd_vss vdd rf_in vss diodevss_2kv" in lines
+
+
+def test_esd_beyond_the_rails_refused(tmp_path):
+    board = tmp_path / "fixture.sp"
+    board.write_text("xesd_vdd vdd_board rf_in vss diodevdd_2kv\n")
+    with pytest.raises(InputError):
+        decks.esd_lines(board)
+    board.write_text("cpad rf_in vss 50f\n")
+    with pytest.raises(InputError):
+        decks.esd_lines(board)

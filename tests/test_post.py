@@ -193,6 +193,7 @@ M1_DEVICE = CORE + "xinput.xm1_1.nsg13_lv_nmos"
 SMALL_DEVICES = [CORE + name for name in ("xinput.xm2.nsg13_lv_nmos", "xinput.xrf.nr1", "xinput.xrl1.nr1",
                                           "xgain.xm3_1.nsg13_lv_nmos", "xgain.xm4.nsg13_lv_nmos", "xgain.xrl2.nr1",
                                           "xbuffer.xm5.nsg13_lv_nmos", "xbias.xmp1.nsg13_lv_pmos")]
+SMALL_DEVICES += ["r.xl_pad.r1", "d.xesd_vdd.diodevdd_2kv"]
 LIN_DEVICE = "r.xdut.xmacro.xinductors.xl_in.r1"
 M1C_DEVICE = CORE + "xinput.xm1c.nsg13_lv_nmos"
 REST_DEVICE = "r.xdut.xmacro.xinductors.xl_d1.r1"

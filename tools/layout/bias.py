@@ -67,14 +67,10 @@ MOS = (
     ("xna4", "replica.logic", "booststack2", "enh", "booststack1", 2, 0.13, 1),
     ("xna5", "replica.logic", "booststack2", "enh", "vss", 2, 0.13, 1),
     ("xbi3", "replica.logic", "boost", "boostb", "vss", 2, 0.13, 1),
-    ("xm3r_1", "replica.vb3", "gate3", "gate3", "vss", 5, 0.13, 1),
-    ("xm3r_2", "replica.vb3", "gate3", "gate3", "vss", 5, 0.13, 1),
     ("xpng3", "replica.vb3", "gate3", "enb", "vss", 2, 0.13, 1),
     ("xpnv3", "replica.vb3", "vb3", "enb", "vss", 2, 0.13, 1),
     ("xbn3", "replica.vb3", "vb3", "boost", "gate3", 10, 0.13, 2),
     ("xbm3", "replica.vb3", "vb3", "boostb", "vb3", 5, 0.13, 1),
-    ("xmsr", "replica.vbs", "sinkfoot", "gatesink", "sinkdrain", 10, 0.25, 1),
-    ("xmsf", "replica.vbs", "sinkfoot", "enh", "vss", 10, 0.13, 1),
     ("xpngs", "replica.vbs", "gatesink", "enb", "vss", 1, 0.13, 1),
     ("xpnvs", "replica.vbs", "vbs", "enb", "vss", 2, 0.13, 1),
     ("xbns", "replica.vbs", "vbs", "boost", "gatesink", 10, 0.13, 2),
@@ -110,23 +106,22 @@ RESISTORS = (
     ("xrbb", "filter.vb1", "gate1", "boost1", 2, 2.8, "v"),
     ("xrd", "filter.delay", "enh", "delay", 0.5, 160, "h"),
     ("xrf3", "filter.vb3", "gate3", "vb3", 0.5, 8, "v"),
-    ("xrls", "filter.vbs", "sinkdrain", "gatesink", 1, 2.5, "v"),
     ("xrfs", "filter.vbs", "gatesink", "vbs", 0.5, 8, "v"),
 )
 
 # name, column, top plate, bottom plate, w, l (a column stacks upward)
 CAPS = (
-    ("xcf1", 0, "vb1", "vss", 63, 63),
-    ("xcx", 1, "vdd", "cascode", 28, 28),
-    ("xcd", 1, "delay", "vss", 26, 26),
-    ("xcf3", 2, "vb3", "vss", 52, 52),
-    ("xcfs", 3, "vbs", "vss", 36, 36),
+    ("xcx", 0, "vdd", "cascode", 28, 28),
+    ("xcd", 0, "delay", "vss", 26, 26),
+    ("xcf3", 1, "vb3", "vss", 52, 52),
+    ("xcfs", 2, "vbs", "vss", 36, 36),
 )
 
 # ports, with the filter outputs placed along the top edge as a fraction of the width
-TOP_PORTS = {"vb1": 0.0, "vb3": 0.5, "vbs": 1.0}
-LEFT_RISERS = ("gate1", "replica1", "en")
-EDGE_RISERS = ("gate1", "replica1", "enh")
+TOP_PORTS = {"vb3": 0.5, "vbs": 1.0}
+LEFT_RISERS = ("gate1", "replica1", "en", "vb1")
+RIGHT_RISERS = ("gate3", "gatesink")
+EDGE_RISERS = ("gate1", "replica1", "enh", "vb1", "gate3", "gatesink")
 POWER = ("vss", "vdd")
 TRACK_WIDTH = {"vdd": 1.5, "vss": 1.5, "drive": 0.6, "gate1": 0.6, "sense": 0.5, "cascode": 0.4, "source3": 0.4}
 
@@ -493,7 +488,8 @@ def build():
         xs = [pin["x"] for pin in pins if pin["net"] == net]
         return sum(xs) / len(xs)
 
-    sides = {net: "left" if net in LEFT_RISERS or mean_x(net) < area / 2 else "right" for net in risers}
+    sides = {net: "left" if net in LEFT_RISERS or (net not in RIGHT_RISERS and mean_x(net) < area / 2) else "right"
+             for net in risers}
     columns = {}
     corridor = {}
     for side in ("left", "right"):
@@ -631,12 +627,16 @@ def build():
         ports[net] = [("tm1", (box[0], snap(height - PORT_WIDTH * 2), box[2], height))]
 
     # edge rails
-    for net, metal, via in (("vss", "m3", "via3"), ("vdd", "m5", "via4")):
+    # vdd has no metal5 rail along the lower edge, so the core's decap can lie over the lower rows;
+    # the core feeds the vdd spines there from above instead
+    for net, metal, via, edges in (("vss", "m3", "via3", ("bottom", "top")), ("vdd", "m5", "via4", ("top",))):
         ports[net] = []
-        for y0, y1 in ((0.0, RAIL), (height - RAIL, height)):
+        for edge in edges:
+            y0, y1 = (0.0, RAIL) if edge == "bottom" else (height - RAIL, height)
             ports[net].append((metal, rect(top, metal, 0, y0, width, y1)))
             for x0, x1 in spines[net]:
                 kit.via_array(top, via, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        ports[net] += [("m4", (x0, 0.0, x1, height)) for x0, x1 in spines[net]]
 
     for net, boxes in ports.items():
         metal, box = boxes[0]

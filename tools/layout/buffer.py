@@ -11,6 +11,9 @@ DEVICES = {
     "xm5": ("nmos", 190, 0.13, 19),
     "xm6": ("nmos", 250, 0.25, 25),
     "xm6f": ("nmos", 250, 0.13, 10),
+    "xrls": ("rppd", 1, 2.5),
+    "xmsr": ("nmos", 10, 0.25, 1),
+    "xmsf": ("nmos", 10, 0.13, 1),
     "xcout": ("cmim", 20, 20),
 }
 
@@ -22,7 +25,7 @@ PULLBACK = 0.2
 
 
 def params(kind, *size):
-    if kind == "cmim":
+    if kind in ("cmim", "rppd"):
         return {"w": kit.um(size[0]), "l": kit.um(size[1])}
     w, l, ng = size
     return kit.mos_params(w, l, round(ng))
@@ -50,9 +53,9 @@ def build():
     cells = kit.pcells({names[name]: request for name, request in requests.items()})
     cell = gdstk.Cell("buffer")
 
-    def mos(name, y, ends):
+    def mos(name, y, ends, x=None):
         _, w, _, ng = DEVICES[name]
-        return kit.Mos(cell, cells[names[name]], x_device, y, w, round(ng), gate_ends=ends)
+        return kit.Mos(cell, cells[names[name]], x_device if x is None else x, y, w, round(ng), gate_ends=ends)
 
     # transistor stack
     enh_x = 0.0
@@ -64,9 +67,37 @@ def build():
     devices = (m5, m6, m6f)
     right = max(d.right for d in devices)
 
+    # sink replica and its footer beside m6 and m6f, at their fingers and heights
+    replica_x = right + 1.0
+    msf = mos("xmsf", m6f.y, ("bottom",), replica_x)
+    msr = mos("xmsr", m6.y, ("bottom",), replica_x)
+    enh_bar, footer_bar = m6f.gate_bars["bottom"], msf.gate_bars["bottom"]
+    kit.rect(cell, "m1", enh_bar[2] - 0.2, enh_bar[1], footer_bar[2], enh_bar[3])
+    # the replica footer's source on m6f's own drop, so both return through the same plate
+    plate = kit.rect(cell, "m3", m6f.source[0], 0, msf.source[2], msf.source[3] - PULLBACK)
+    join(cell, msf.source, plate)
+    # stops 0.6 um under o5, which is over 10 um wide (M3.f)
+    foot = kit.rect(cell, "m3", msf.left - 0.03, msf.drain[1], msf.right + 0.03, msr.source[3] - PULLBACK)
+    join(cell, msf.drain, foot)
+    join(cell, msr.source, foot)
+
+    # xrls over the gatesink column, between the replica's gate and drain
+    _, rls_w, rls_l = DEVICES["xrls"]
+    rls_x = msr.right + 1.2
+    rls_y = m6.y + 1.2
+    cell.add(gdstk.Reference(cells[names["xrls"]], (kit.snap(rls_x), kit.snap(rls_y))))
+    sink_x = rls_x + rls_w / 2 - COLUMN / 2
+    gate_bar = msr.gate_bars["bottom"]
+    kit.rect(cell, "m1", gate_bar[0], gate_bar[1], sink_x + 0.3, gate_bar[3])
+    kit.rect(cell, "m1", sink_x + 0.1, m6.y - 1.7, sink_x + COLUMN - 0.1, rls_y - 0.13)
+    kit.via_stack(cell, "m1", "m4", sink_x + 0.2, m6.y - 1.6, sink_x + COLUMN - 0.2, rls_y - 0.6)
+    kit.rect(cell, "m4", sink_x, 0, sink_x + COLUMN, rls_y - 0.55)
+    drain_end = kit.resistor_end(cell, rls_x, rls_w, rls_y + rls_l, False, "m1", "m2")
+    kit.rect(cell, "m2", msr.drain[0], drain_end[1] - 0.05, drain_end[2] + 0.05, msr.drain[1] + 0.5)
+
     # substrate ties
     tap_x = vbs_x + COLUMN + 0.6
-    column_x = right + 1.0
+    column_x = sink_x + COLUMN + 1.2
     top_tap = m5.top + 1.0
     bottom_tap = 0.5
     kit.tap(cell, "p", tap_x, bottom_tap, column_x + TAP, bottom_tap + TAP)
@@ -117,7 +148,8 @@ def build():
     b_high = (top_bar[1] + top_bar[3]) / 2 + 0.25
     gate_column(cell, (top_bar, bottom_bar), vbs_x, b_low, b_high)
     b = kit.rect(cell, "m3", 0, b_low - 0.05, vbs_x + COLUMN - 0.05, b_high + 0.05)
-    ports = {"b": [("m3", b)], "rf_out": [("m5", rf_out)], "vdd": [("m3", vdd_rail)], "vss": [("m3", vss_rail)]}
+    ports = {"b": [("m3", b)], "rf_out": [("m5", rf_out)], "vdd": [("m3", vdd_rail)],
+             "vss": [("m3", vss_rail), ("m3", plate)], "gatesink": [("m4", (sink_x, 0, sink_x + COLUMN, COLUMN))]}
     for name, device, x in (("vbs", m6, vbs_x), ("enh", m6f, enh_x)):
         bar = device.gate_bars["bottom"]
         middle = (bar[1] + bar[3]) / 2
@@ -125,9 +157,18 @@ def build():
         kit.rect(cell, "m3", x, 0, x + COLUMN, middle + 0.3)
         ports[name] = [("m3", (x, 0, x + COLUMN, COLUMN))]
 
+    # vss paths for the core's ground offsets: m6f down to the rail, the replica's footer along the plate
+    source_y = (m6f.bottom + m6f.source[3]) / 2
+    replica = (msf.left + msf.right) / 2
+    grounds = {
+        "xm6f": ((m6f.left + m6f.right) / 2, kit.ohms("m3", source_y - RAIL, m6f.source[2] - m6f.source[0])
+                 + kit.source_ohms([m6f]), None),
+        "xmsf": (replica, kit.ohms("m3", replica - m6f.right, plate[3]) + kit.source_ohms([msf]), "xm6f"),
+    }
+
     kit.label_ports(cell, ports)
     kit.check_origin(cell)
-    return cell, ports
+    return cell, ports, grounds
 
 
 if __name__ == "__main__":

@@ -17,6 +17,8 @@ DEVICES = {
     "xm3_2": ("nmos", 40, 0.13, 8),
     "xm3_3": ("nmos", 40, 0.13, 8),
     "xm3_4": ("nmos", 40, 0.13, 8),
+    "xm3r_1": ("nmos", 5, 0.13, 1),
+    "xm3r_2": ("nmos", 5, 0.13, 1),
     "xm4": ("nmos", 160, 0.13, 32),
     "xrl2": ("rppd", 6, 3.1, 1),
     "xrcg": ("rppd", 1, 0.7, 1),
@@ -64,7 +66,15 @@ def build():
         m3s.append(Mos(top, cell_of[name], x, row_y, w, ng))
         x += ng * pitch + (0.3 + 0.21 if ng % 2 else 0)
     first, last = m3s[0], m3s[-1]
-    m4_x = last.right + 0.07 + 1.5
+
+    # replica right of m3 at the same finger, the first sharing m3's last source strip
+    reps = []
+    for name in (name for name in DEVICES if name.startswith("xm3r_")):
+        _, w, _, ng = DEVICES[name]
+        reps.append(Mos(top, cell_of[name], x, row_y, w, ng, gate_ends=("bottom",)))
+        x += ng * pitch + (0.3 + 0.21 if ng % 2 else 0)
+    gate3_x = reps[-1].right + 0.8
+    m4_x = gate3_x + PORT + 0.8
     m4 = Mos(top, cell_of["xm4"], m4_x, row_y, DEVICES["xm4"][1], DEVICES["xm4"][3], gate_ends=("bottom",))
 
     # g3 bars joined at the left end of m3
@@ -105,9 +115,23 @@ def build():
     # m3 source straight down to the vss bus
     # the drop is wider than 10 um, so its neighbours keep 0.6 um (M3.f), pk1 included
     vss_left = g3_column[2] + 0.6
-    rect(top, "m3", vss_left, 0, last.source[2], first.source[3])
-    for group in merged([device.source for device in m3s]):
+    rect(top, "m3", vss_left, 0, reps[-1].source[2], first.source[3])
+    for group in merged([device.source for device in m3s + reps]):
         fill(top, "via2", (max(group[0], vss_left), group[1], group[2], group[3]))
+
+    # replica gate and drain to the bottom edge, clear of the vss drop by 0.6 um
+    gate3_bar = span(*[device.gate_bars["bottom"] for device in reps])
+    rect(top, "m1", gate3_bar[0], gate3_bar[1], gate3_x + PORT, gate3_bar[3])
+    via_stack(top, "m1", "m4", gate3_x + 0.1, row_y - 1.65, gate3_x + PORT - 0.1, gate3_bar[3] - 0.05)
+    rect(top, "m1", gate3_x + 0.05, row_y - 1.7, gate3_x + PORT - 0.05, gate3_bar[3])
+    gate3_drain = (reps[0].drain[0], reps[0].drain[1] + 0.36, reps[-1].drain[2], reps[0].drain[3])
+    rect(top, "m3", *gate3_drain)
+    for device in reps:
+        fill(top, "via2", (device.drain[0], gate3_drain[1], device.drain[2], device.drain[3]))
+    fill(top, "via3", gate3_drain)
+    rect(top, "m4", gate3_drain[0], gate3_drain[1], gate3_x + PORT, gate3_drain[3])
+    rect(top, "m4", gate3_x, 0, gate3_x + PORT, gate3_drain[3])
+    ports["gate3"] = [("m4", (gate3_x, 0, gate3_x + PORT, PORT))]
 
     # pk1 and pk2 straight up to the top edge
     pk1 = (plate_left, first.drain[1] + 0.36, last.drain[2], height)
@@ -165,12 +189,24 @@ def build():
     ring(top, RING, 0, 0, width, height)
     rect(top, "m3", 0, 0, width, BUS)
     via_array(top, "via2", 0.2, 0.2, width - 0.2, RING - 0.2)
-    rect(top, "m5", ccg_x - 0.6, 0.5, ccg_x + ccg_w + 0.6, ccg_y)
-    via_stack(top, "m3", "m5", ccg_x, 0.6, ccg_x + ccg_w, BUS - 0.6)
-    ports["vss"] = [("m3", (0, 0, width, BUS))]
+    plate = rect(top, "m5", ccg_x - 0.6, 0.5, ccg_x + ccg_w + 0.6, ccg_y)
+    for x0, x1 in ((ccg_x, gate3_x - 0.7), (gate3_x + PORT + 0.7, ccg_x + ccg_w)):
+        if x1 - x0 > 1.0:
+            via_stack(top, "m3", "m5", x0, 0.6, x1, BUS - 0.6)
+    ports["vss"] = [("m3", (0, 0, width, BUS)), ("m5", plate)]
+
+    # vss paths for the core's ground offsets: m3 down its drop, the replica along the plate into it
+    source_y = (first.bottom + first.source[3]) / 2
+    m3_x = (first.left + last.right) / 2
+    rep_x = (reps[0].left + reps[-1].right) / 2
+    grounds = {
+        "xm3": (m3_x, kit.ohms("m3", source_y - BUS, last.source[2] - vss_left) + kit.source_ohms(m3s), None),
+        "xm3r": (rep_x, kit.ohms("m3", rep_x - last.right, first.source[3] - first.bottom) + kit.source_ohms(reps),
+                 "xm3"),
+    }
 
     kit.label_ports(top, ports)
-    return top, ports
+    return top, ports, grounds
 
 
 if __name__ == "__main__":

@@ -295,10 +295,24 @@ def build():
     ring(top, RING, 0, 0, width, height)
     rect(top, "m3", 0, 0, width, BUS)
     via_array(top, "via2", 0.2, 0.2, width - 0.2, RING - 0.2)
-    ports["vss"] = [("m3", (0, 0, width, BUS))]
+    # the bus, and the drops of m1 and the footer below it, where the core can take vss straight up
+    ports["vss"] = [("m3", (0, 0, width, BUS)), ("m3", (plate_left, 0, reps[0].left - 0.5, first.source[3])),
+                    ("m3", (m2f.source[0], 0, m2f.source[2], m2f.source[3]))]
+
+    # vss paths for the core's ground offsets: m1 straight down to the bus, its replica along the plate
+    source_y = (first.bottom + first.source[3]) / 2
+    m1_x = (first.left + last.right) / 2
+    rep_x = (reps[0].left + reps[-1].right) / 2
+    grounds = {
+        "xm1": (m1_x, kit.ohms("m3", source_y - BUS, reps[0].left - 0.5 - plate_left) + kit.source_ohms(m1s), None),
+        "xm1r": (rep_x, kit.ohms("m3", rep_x - reps[0].left + 0.5, first.source[3] - first.bottom)
+                 + kit.source_ohms(reps), "xm1"),
+        "xm2f": ((m2f.left + m2f.right) / 2, kit.ohms("m3", (m2f.bottom + m2f.source[3]) / 2 - BUS,
+                                                     m2f.source[2] - m2f.source[0]) + kit.source_ohms([m2f]), None),
+    }
 
     kit.label_ports(top, ports)
-    return top, ports
+    return top, ports, grounds
 
 
 if __name__ == "__main__":

@@ -47,6 +47,11 @@ METAL_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1"
 
 GRID = 0.005
 
+# typical sheet resistance (ohm/square) and resistance of one via (ohm), from the SG13G2 process
+# specification (sections 2.13 and 2.14), which the kit's extraction files repeat
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018}
+VIA_OHMS = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -107,8 +112,24 @@ def rect(cell, layer, x0, y0, x1, y1):
     return (snap(x0), snap(y0), snap(x1), snap(y1))
 
 
+def ohms(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+def via_count(via, x0, y0, x1, y1):
+    return len(via_grid(via, x0, y0, x1, y1))
+
+
 def via_array(cell, via, x0, y0, x1, y1):
     """As many vias as fit in the box, which both metals must already cover with enclosure."""
+    size = VIA_RULE[via][0]
+    corners = via_grid(via, x0, y0, x1, y1)
+    for x, y in corners:
+        rect(cell, via, x, y, x + size, y + size)
+    return len(corners)
+
+
+def via_grid(via, x0, y0, x1, y1):
     size, space, _, _ = VIA_RULE[via]
     pitch = size + space
     count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
@@ -122,17 +143,14 @@ def via_array(cell, via, x0, y0, x1, y1):
     used_y = size + (count_y - 1) * pitch
     start_x = snap((x0 + x1 - used_x) / 2)
     start_y = snap((y0 + y1 - used_y) / 2)
-    for i in range(count_x):
-        for j in range(count_y):
-            x = start_x + i * pitch_x
-            y = start_y + j * pitch
-            rect(cell, via, x, y, x + size, y + size)
+    return [(start_x + i * pitch_x, start_y + j * pitch) for i in range(count_x) for j in range(count_y)]
 
 
 def via_stack(cell, low, high, x0, y0, x1, y1):
-    """Vias and metal pads from metal `low` to metal `high` over the box."""
+    """Vias and metal pads from metal `low` to metal `high` over the box; returns the count of each via."""
     first = METALS.index(low)
     last = METALS.index(high)
+    counts = {}
     for index in range(first, last):
         via = VIAS[index]
         size, _, below, above = VIA_RULE[via]
@@ -141,7 +159,8 @@ def via_stack(cell, low, high, x0, y0, x1, y1):
         end = max(below[1], above[1])
         rect(cell, METALS[index], x0 - end, y0 - end, x1 + end, y1 + end)
         rect(cell, METALS[index + 1], x0 - end, y0 - end, x1 + end, y1 + end)
-        via_array(cell, via, x0, y0, x1, y1)
+        counts[via] = via_array(cell, via, x0, y0, x1, y1)
+    return counts
 
 
 def label(cell, metal, text, x, y):
@@ -228,6 +247,13 @@ class Mos:
         return straps
 
 
+def source_ohms(devices):
+    """Via2 from the source straps of the devices to the metal3 above, in parallel."""
+    count = sum(via_count("via2", d.source[0] + 0.06, d.source[1] + 0.06, d.source[2] - 0.06, d.source[3] - 0.06)
+                for d in devices)
+    return VIA_OHMS["via2"] / count
+
+
 def contact_array(cell, x0, y0, x1, y1):
     size, space = 0.16, 0.18
     pitch = size + space
@@ -279,7 +305,7 @@ def place(cell, pcell, x, y):
 
 def fill(cell, via, box, inset=0.06):
     x0, y0, x1, y1 = box
-    via_array(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+    return via_array(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
 
 def span(*boxes):

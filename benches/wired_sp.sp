@@ -1,0 +1,22 @@
+s-parameters of the lna in its fixture, with the drawn wires' resistance
+.include ../circuits/lna.sp
+.include fixture.sp
+.include wires.inc
+xdut rf_in rf_out en vdd vss lna_wired
+
+vsupply vdd_board 0 {vdd}
+ven en_pwl 0 {vdd}
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out vss dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let idd = -i(vsupply)
+print idd > op.txt
+sp lin 291 1e9 30e9
+wrdata sp.dat S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end

@@ -25,11 +25,18 @@ described in doc/design.rst.
 
    bias: reference with start-up, replicas, RC filters, wake boost and enable inverters
    (vb1, vb3, vbs, enh); decap across vdd and vss
+   rf_in: pad with the kit's 2 kV ESD pair, then L_pad (0.7 nH) in series before C_in
 ```
 
-The core (everything above but the five inductors) is drawn by gdstk scripts in tools/layout/
-from the kit's PCells. It measures 582.8 by 521.9 um and is clean in the kit's DRC deck and in
-LVS. Every row below is simulated on its capacitance-only extraction.
+rf_in is bonded to a pad with the kit's 2 kV ESD pair. A 0.7 nH inductor L_pad between the pad
+and C_in absorbs their capacitance, and the test fixture carries the pad and the pair, so every
+figure includes them.
+
+The core (everything above but the inductors) is drawn by gdstk scripts in tools/layout/ from
+the kit's PCells, each inductor port on the edge that faces its spiral. It measures 323.9 by
+497.6 um (0.161 mm2) and is clean in the kit's DRC deck, in LVS and against its LEF. Every row
+below is simulated on its capacitance-only extraction, and the layout script computes each RF
+and return wire's resistance for the rows that add them.
 
 ![lna_core layout](doc/img/lna_core_layout.png)
 
