@@ -5,7 +5,7 @@ BENCHES = sp noise wired_sp wired_noise noise_terms psr wake rewake_short rewake
 CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
 CROSSING_BENCHES = bias sense_loop sp noise psr loop pd startup
 
-.PHONY: all setup tables layout typical test signoff crossings pulse-trains plots clean
+.PHONY: all setup tables layout wires typical test signoff crossings pulse-trains plots clean
 
 all: typical
 
@@ -17,6 +17,10 @@ tables: setup
 
 layout: setup
 	$(PYTHON) tools/layout/lna_core.py
+
+# the benches read the committed wire table, which signoff holds equal to the built one
+wires: layout
+	cp build/gds/wires.inc benches/wires.inc
 
 # every bench runs; signoff sim exits non-zero on a missed row, so the misses are named at the end
 typical: tables layout

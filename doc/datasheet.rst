@@ -152,11 +152,10 @@ Electrical characteristics
 
 The benches place the macro in the fixture of benches/fixture.sp: a 1 nH bond wire with
 0.1 ohm from the board supply to vdd, a 0.1 nH paddle with 0.01 ohm from vss to board ground,
-50 fF of pad capacitance at rf_in and the kit's sg13g2_buf_1 driving en from vdd. The source
-at rf_in is 50 ohm and the mixer input is 50 ohm from rf_out to die vss. Note that the runs'
-own tables (spec/table.md and spec/values.csv) label every value schematic, because the
-enable buffer enters as the kit's schematic netlist. lna_core in every run is its Magic
-extraction.
+50 fF of pad capacitance with the kit's 2 kV ESD pair at rf_in, and the kit's sg13g2_buf_1
+driving en from vdd. The source at rf_in is 50 ohm and the mixer input is 50 ohm from rf_out
+to die vss. lna_core in every run is its Magic extraction, and the enable buffer is extracted
+from the kit's own layout.
 
 .. list-table::
    :header-rows: 1

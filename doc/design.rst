@@ -11,22 +11,26 @@ between them is driven from node a. The follower M5 drives the 50-ohm input of t
 through C_out, with L_out from rf_out to vss. A bias block makes every gate bias, filters it,
 and switches the amplifier to leakage when en is low.
 
-The core, lna_core, is drawn and passes DRC and LVS (see Layout). Figures come from
-`signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the benches in benches/ unless
-they are named as hand estimates. The benches that instantiate lna simulate the extracted
-core, whose wiring is extracted as capacitance only. The noise_terms and bias benches hold the
-blocks one by one and stay on the schematic. The figures in Bias, Power-down leakage and Budgets as built come from runs on the schematic
-with the wire-load estimates that the drawn core has replaced. On the extracted core the
-`signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc gives 16.74 mW at tt,
-17.68 mW at mean plus three sigma over 20 samples, and 0.85 uA in power-down at ff, 1.32 V and
-85 C.
+The core, lna_core, is drawn and passes DRC, LVS and its LEF check (see Layout). rf_in is
+bonded to a pad with the kit's ESD pair, and a pad inductor L_pad joins it to C_in (Input as
+bonded). Figures come from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the
+benches in benches/ unless they are named as hand estimates. The benches that instantiate lna
+simulate the extracted core, whose wiring is extracted as capacitance only, and the fixture's
+pad, ESD pair and enable buffer. The noise_terms, bias, sense_loop and bias_offset benches
+hold the blocks one by one and stay on the schematic. On the extracted core the
+`signoff run signoff/lna.toml` of the clean-clone CI run at commit 72ed822 gives 16.74 mW at
+tt, 17.67 mW at mean plus three sigma over 20 samples, and 0.85 uA in power-down at ff,
+1.32 V and 85 C. The README gives every row from that run.
 
-Commit 9a38cfc widened the fingers of the switches, footers, output follower and sink replica
-(doc/design_notes.rst, Fewer transistors in the extraction). The headroom table, Budgets as
-built and Layout give the circuits and layout of that commit. The S-parameter, noise and
-model tables come from the core as drawn at commit 50dadb6, before that change; between the
-two, the worst S21 over the corners moved from 15.49 to 15.70 dB, the worst noise figure from
-4.68 to 4.67 dB and the worst S11 from -8.99 to -8.87 dB (README, from the CI run).
+Input as bonded (with its contributor table at ss_hot), Bias and Layout come from the present
+circuits and layout. The figures in Power-down leakage and Budgets as built come from
+runs on the schematic with the wire-load estimates that the drawn core has replaced, and the
+headroom table from the circuits of commit 9a38cfc, whose bias sizes are unchanged. The
+S-parameter, noise and model tables of Noise contributors and Model come from the core as
+drawn at commit 50dadb6, with the old input network and without the ESD pair, and are kept
+as the record of that core. Between that core and the present one the worst S21 over the
+corners moved from 15.49 to 14.75 dB, the worst noise figure from 4.68 to 4.54 dB and the
+worst S11 from -8.99 to -10.82 dB (README, from the CI run).
 
 Hierarchy
 ---------
@@ -335,6 +339,57 @@ A larger L_pad alone buys match for noise figure (0.4 nH at the old L_in already
 both up to about 1.2 nH of L_in. The row s11_pad holds S11 to -8 dB at every corner with
 50 fF at the pad beyond the fixture's, so that the integrator's own pad and routing have that
 much room.
+
+The noise_terms bench (Noise contributors) on the present circuits gives these terms of F - 1
+at ss_hot, on the schematic blocks with L_pad and the ESD pair
+(`signoff sim signoff/lna.toml noise_terms --corner ss_hot --samples 0`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - 6.0 GHz
+     - 7.25 GHz
+     - 8.5 GHz
+   * - M1
+     - 0.664
+     - 0.504
+     - 0.433
+   * - M1C
+     - 0.176
+     - 0.246
+     - 0.336
+   * - L_in loss
+     - 0.228
+     - 0.155
+     - 0.116
+   * - M3
+     - 0.218
+     - 0.116
+     - 0.066
+   * - R_F
+     - 0.127
+     - 0.132
+     - 0.137
+   * - L_pad loss
+     - 0.080
+     - 0.081
+     - 0.081
+   * - ESD pair
+     - 0.001
+     - 0.001
+     - 0.002
+   * - every other term
+     - 0.321
+     - 0.249
+     - 0.254
+   * - F - 1
+     - 1.815
+     - 1.483
+     - 1.425
+
+L_pad's loss costs about 0.13 dB at 6.0 GHz here, and the ESD diodes themselves are almost
+silent because they are reverse biased.
 
 Noise contributors
 ------------------

@@ -166,13 +166,15 @@ the extracted netlist.
 Crossings
 ---------
 
-`make crossings` runs the bias, sp, noise, psr, loop, pd and startup benches once at the
-crossings of signoff/crossings/lna.toml. Its last run, with the circuits of commit 9a38cfc,
-simulates lna_core on its extraction and the bias deck on the schematic. Every locked row
-holds there: S21 15.05 dB or more (ff_hot_low), NF 4.73 dB or less (ff_hot_low), S11
--8.91 dB or less (ff_cold_wcs), supply gain -32.0 dB or less, power-down 0.85 uA or less,
-loop margin 112 degrees or more, and start-up 1.000. The project's headroom row misses at
-four crossings:
+`make crossings` runs the bias, sense_loop, sp, noise, psr, loop, pd and startup benches once
+at the crossings of signoff/crossings/lna.toml. Its last run, on the bonded input and the
+compact floorplan (the circuits and layout of this document), simulates lna_core on its
+extraction and the bias decks on the schematic. Every locked row holds there: S21 14.46 dB or
+more and NF 4.54 dB or less (both ff_hot_low), S11 -10.88 dB or less (fs_low) and -10.2 dB or
+less with 50 fF more at the pad, supply gain -32.4 dB or less, power-down 0.85 uA or less,
+loop margin 115 degrees or more, and start-up 1.000. The sense loop keeps 64.4 degrees or more
+(ff_cold_wcs). The project's headroom row misses at four crossings, with the same figures as
+on the core of commit 9a38cfc, because the bias block's sizes did not change:
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +196,13 @@ four crossings:
      - xm1r, M1's replica
 
 A slow pmos raises the magnitude of V_GS of xmx and pulls the sense branch's cascode drain toward the
-replica, so the fs crossings take the headroom of xm1c. These cases are listed in
-signoff/pending.
+replica, so the fs crossings take the headroom of xm1c. Three attempts to close them by sizing
+failed (signoff/attempts/crossings_headroom_*.txt): xm1c at 4 to 8 um, xmx at 160 and 250 um
+with longer lengths, and wider switches and mirror units. xmp3 and xm1c share xm1c's v_gs less
+the switch drop, about 188 mV at ff_hot_low where the two need 200 mV, and the steering
+device that splits it follows the PMOS corner while xm1c's need follows the NMOS corner, so
+no size fits every crossing (the best left 71 mV). A sense branch referred to the NMOS side is
+the next step. These cases stay in signoff/pending.
 
 From schematic to extraction
 ----------------------------
@@ -469,3 +476,23 @@ extracted core of commit fd93b53 with `--at`, at ss_cold for S11 and ss_hot and 
 noise figure, and are tabulated in doc/design.rst, Input as bonded. The same core with the new
 input gave a wake of 117.1 ns at ss_cold, a loop margin of 101 degrees at ff_cold and a
 power-down current of 0.85 uA at ff, 85 C and 1.32 V.
+
+CI time with the ESD pair
+-------------------------
+
+The first clean-clone CI run with the bonded input and the compact floorplan, at commit
+72ed822, took 2195 s (36.6 minutes): 2017 s for the spec of lna and 123 s for its faults.
+Its fifteen wake, rewake_short and rewake_edge runs took 538 to 1057 s each, 195 core-minutes
+in all against about 175 before, and the last, rewake_edge at ff_cold, ended 2013 s in.
+
+The extraction still held 502 transistors and the records the same number of timepoints, so
+the time went into each point. A 30 ns cut of the ff_cold wake record run alone with ngspice
+took 78 s with the ESD pair in the fixture and 43 s without it, at the same 5,310 timepoints
+and within 8% of the same iterations; the whole record took 884 s and 523 s. The pair's
+substrate diodes (dsub_2kv, about 20 mohm of series resistance at their area) put a very
+large conductance beside the rest of the matrix, and ngspice's relative pivot test then
+reorders the matrix at nearly every step. With pivrel lowered from 1e-3 to 1e-5 in
+signoff/lna.toml the cut took 44 s, and the wake record at tt gave the same settling time,
+gain and tail error as the CI run to every printed digit, in 522 s alone. The sp, noise, psr
+and loop benches at ss_hot also printed the same figures. A pad diode alone without the
+substrate diodes took 54 s, so both kinds of diode take part.

@@ -1,5 +1,4 @@
 import itertools
-import shutil
 import sys
 from pathlib import Path
 
@@ -16,7 +15,6 @@ import kit
 
 WIRES = kit.BUILD / "wires.inc"
 LEF = kit.BUILD / "lna_core.lef"
-COMMITTED_WIRES = kit.ROOT / "benches" / "wires.inc"
 
 # caps of lna_core.sp itself, w = l
 CAPS = {"xcin": 42, "xcf1": 63, "xdec1": 36, "xdec2": 36}
@@ -639,7 +637,6 @@ if __name__ == "__main__":
     library(top).write_gds(str(kit.BUILD / "lna_core.gds"))
     write_lef(top, pins, LEF)
     write_wires(wires, supplies, offsets, WIRES)
-    shutil.copyfile(WIRES, COMMITTED_WIRES)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"lna_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     for name, shapes in pins.items():
