@@ -6,9 +6,10 @@ made for the receiver of an ultra-wideband impulse-radar chip. It drives the 50-
 the mixer and runs from a 1.2 V rail shared with the digital baseband. Between radar frames
 it sleeps with en low, drawing leakage alone, and it returns to full gain within a bounded
 time after en rises. The drawn core, lna_core, holds every transistor, resistor and
-capacitor. The five inductors are placed outside it and are models here. Over the five
-corners the extracted layout gives 15.70 dB or more of S21 and a noise figure of 4.67 dB or
-less across the band, 16.74 mW at tt, and a wake-up of 116.7 ns or less (runs and limits under
+capacitor. The six inductors are placed outside it and are models here. rf_in meets a bond pad
+with the kit's 2 kV ESD pair. Over the five corners the extracted layout, bonded that way,
+gives 14.75 dB or more of S21 and a noise figure of 4.54 dB or less across the band, S11 of
+-10.82 dB or less, 16.74 mW at tt, and a wake-up of 115.8 ns or less (runs and limits under
 Electrical characteristics).
 
 Every figure in this document comes from an extracted layout unless it says otherwise. The
@@ -42,8 +43,9 @@ Pins
 ----
 
 lna_core has twelve pins. rf_in, rf_out, en, vdd and vss are the pins of the amplifier. The
-other seven are the terminals of the five inductors, and fb must be joined to x outside the
-core to close the input stage's feedback loop.
+other seven are the terminals of five of the inductors, and fb must be joined to x outside the
+core to close the input stage's feedback loop. The sixth inductor, L_pad, joins the bond pad
+to rf_in.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +55,7 @@ core to close the input stage's feedback loop.
      - Function
    * - rf_in
      - input
-     - RF input from a 50-ohm source, AC-coupled to x through C_in
+     - RF input through L_pad from the bond pad and its ESD pair, AC-coupled to x through C_in
    * - rf_out
      - output
      - RF output to the mixer's 50-ohm input, AC-coupled, held at vss through L_out
@@ -74,7 +76,7 @@ core to close the input stage's feedback loop.
      - feedback end of R_F and C_F, joined to x
    * - vb1
      - analog
-     - gate bias of M1, to the far end of L_in
+     - gate bias of M1, to the far end of L_in, with L_in's 6 pF RF ground at the pin
    * - a
      - analog
      - input stage drain, to L_d1
@@ -192,10 +194,9 @@ from the kit's own layout.
      - bcs
 
 Min and max are the least and greatest value over the five corners and Typ is the value at
-tt. Limits are the specification's, and an own row is one that the project adds. The rows
-below come from
-`signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners`,
-on the extracted layout.
+tt. Limits are the specification's, and an own row is one that the project adds. Every row
+below comes from the `signoff run signoff/lna.toml` of the clean-clone CI run at commit
+a1c2533, on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -209,37 +210,65 @@ on the extracted layout.
      - Unit
    * - S21 (s21)
      - least over 6.0 to 8.5 GHz
-     - 15.70
-     - 17.71
-     - 19.03
+     - 14.75
+     - 16.96
+     - 18.63
      - at least 10
      - dB
    * - noise figure (nf)
      - greatest over 6.0 to 8.5 GHz, from .noise
-     - 3.32
-     - 3.91
-     - 4.67
+     - 3.18
+     - 3.74
+     - 4.54
      - at most 5.0
      - dB
    * - S11 (s11)
      - greatest over 6.0 to 8.5 GHz
-     - -10.18
-     - -9.57
-     - -8.87
+     - -12.19
+     - -11.58
+     - -10.82
      - at most -8
+     - dB
+   * - S11 with 50 fF more at the pad (s11_pad, own row)
+     - greatest over 6.0 to 8.5 GHz
+     - -11.22
+     - -10.75
+     - -10.15
+     - at most -8
+     - dB
+   * - S21 with the wires' resistance (wired_s21, own row)
+     - least over 6.0 to 8.5 GHz
+     - 13.96
+     - 16.13
+     - 17.77
+     - at least 10
+     - dB
+   * - S11 with the wires' resistance (wired_s11, own row)
+     - greatest over 6.0 to 8.5 GHz
+     - -12.67
+     - -11.88
+     - -10.95
+     - at most -8
+     - dB
+   * - noise figure with the wires' resistance (wired_nf, own row)
+     - greatest over 6.0 to 8.5 GHz
+     - 3.26
+     - 3.84
+     - 4.67
+     - at most 5.0
      - dB
    * - supply gain (supply_gain)
      - rf_out to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - -34.76
-     - -33.01
-     - -31.40
+     - -35.13
+     - -33.39
+     - -31.80
      - at most -15
      - dB
    * - die rail peak (die_vdd_peak, own row)
      - vdd to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - 0.38
-     - 0.38
-     - 0.71
+     - 0.29
+     - 0.29
+     - 0.48
      - at most 0, unmet and out of reach
      - dB
    * - power-down current (pd_current)
@@ -258,16 +287,16 @@ on the extracted layout.
      - mW
    * - stability factor mu (stability)
      - Edwards-Sinsky, least over 1 to 30 GHz
-     - 1.175
-     - 1.203
-     - 1.229
+     - 1.221
+     - 1.256
+     - 1.256
      - at least 1
      -
    * - loop phase margin (loop_margin)
      - input stage's feedback loop, input port open
-     - 93.4
-     - 118.9
-     - 154.9
+     - 86.6
+     - 117.4
+     - 154.5
      - at least 45
      - deg
    * - start-up (startup)
@@ -279,12 +308,11 @@ on the extracted layout.
      -
 
 The power-down current is least at ss and 1.08 V and greatest at ff and 1.32 V. The Typ
-value is tt at 1.2 V. At tt the noise figure of 3.91 dB also meets the stretch row nf_stretch
+value is tt at 1.2 V. At tt the noise figure of 3.74 dB also meets the stretch row nf_stretch
 (at most 4.0 dB).
 
-The wake-up rows come from `signoff sim signoff/lna.toml wake --samples 0 --out build/datasheet/wake`,
-on the extracted layout. A -40 dBm tone at 7.25 GHz drives rf_in while en rises from full
-power-down.
+A -40 dBm tone at 7.25 GHz drives rf_in while en rises from full power-down (wake), after a
+30 ns power-down (rewake_short), or after an en edge 40 ns into a wake-up (rewake_edge).
 
 .. list-table::
    :header-rows: 1
@@ -298,29 +326,41 @@ power-down.
      - Unit
    * - wake-up time (wake)
      - en rising to the output within 1 dB of its settled amplitude
-     - 53.1
-     - 75.1
-     - 116.7
+     - 52.2
+     - 73.6
+     - 115.8
      - at most 200
      - ns
    * - transient gain (function_tt, function)
      - settled tone, source EMF to rf_out into 50 ohm
-     - 17.79
-     - 19.54
-     - 20.82
+     - 17.49
+     - 19.22
+     - 20.54
      - at least 10
      - dB
    * - wake tail (wake_tail, own row)
      - last 30 ns of the record against the settled amplitude from .ac
-     - 0.084
-     - 0.109
-     - 0.177
+     - 0.112
+     - 0.135
+     - 0.204
      - at most 0.5
      - dB
+   * - wake after a short power-down (rewake_short, own row)
+     - en low for 30 ns, then high, to within 1 dB
+     - 51.9
+     - 74.3
+     - 116.8
+     - at most 200
+     - ns
+   * - wake after an en edge during wake-up (rewake_edge, own row)
+     - en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB
+     - 52.3
+     - 76.2
+     - 123.9
+     - at most 200
+     - ns
 
-The mismatch row comes from
-`signoff sim signoff/lna.toml sp --corner tt --samples 20 --out build/datasheet/mismatch`, on the
-extracted layout, with 20 fixed-seed mismatch samples at tt and no trim.
+The mismatch rows use 20 fixed-seed mismatch samples at tt and no trim.
 
 .. list-table::
    :header-rows: 1
@@ -330,56 +370,32 @@ extracted layout, with 20 fixed-seed mismatch samples at tt and no trim.
      - Mean
      - Greatest
      - Sigma
-     - Mean less 3 sigma
+     - Mean less or plus 3 sigma
      - Limit
      - Unit
    * - S21 at 7.25 GHz (mismatch_s21)
-     - 18.99
-     - 19.53
-     - 19.92
-     - 0.269
-     - 18.73
+     - 18.82
+     - 19.42
+     - 20.05
+     - 0.286
+     - 18.56
      - at least 10, mean less 3 sigma
      - dB
-
-The rewake rows and the power over mismatch were not run for this document. Their values
-are those of the `signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc, as
-given in the README, on the extracted layout, with the same circuits.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter (row)
-     - Condition
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Unit
-   * - wake after a short power-down (rewake_short, own row)
-     - en low for 30 ns, then high, to within 1 dB
-     - 52.8
-     - 75.4
-     - 117.2
-     - at most 200
-     - ns
-   * - wake after an en edge during wake-up (rewake_edge, own row)
-     - en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB
-     - 53.1
-     - 77.2
-     - 122.6
-     - at most 200
-     - ns
-   * - power over mismatch (mismatch_power)
-     - tt, 20 samples, mean plus 3 sigma
-     -
-     - 17.68
-     -
-     - at most 18
+   * - power (mismatch_power)
+     - 16.21
+     - 16.79
+     - 17.41
+     - 0.291
+     - 17.67
+     - at most 18, mean plus 3 sigma
      - mW
 
 The bias rows, which run on the schematic bias block, and the IIP3 stretch row are not part
 of these tables.
+
+The figures of this document were drawn by tools/plots.py (`make plots`) from runs of the
+circuits and layout of commit a1c2533, on the extracted layout. Their commands are given
+under each figure.
 
 .. figure:: img/lna_sparameters.png
    :width: 100%
@@ -405,12 +421,12 @@ Power-down and wake-up
 
 With en low the bias block turns every branch off, and every path from vdd to vss holds two
 devices off in series. The supply current is then leakage alone, 0.85 uA or less at 85 C over
-process and supply.
+process and supply, the ESD pair's leakage included.
 
 When en rises, the reference starts and the three gate biases (vb1, vb3 and vbs) charge
 through their RC filters. A wake boost shorts the filter resistors for a fixed time after the
 rising edge, set by an 82 kohm and 1 pF delay. The output is within 1 dB of its
-settled amplitude 116.7 ns or less after the edge at every corner, against a limit of
+settled amplitude 115.8 ns or less after the edge at every corner, against a limit of
 200 ns. The gate biases come within 1% of their operating points first:
 
 .. list-table::
@@ -423,31 +439,32 @@ settled amplitude 116.7 ns or less after the edge at every corner, against a lim
      - ff_cold (ns)
      - ff_hot (ns)
    * - vb1
-     - 39.7
-     - 69.7
-     - 72.4
-     - 36.4
-     - 29.0
+     - 38.7
+     - 68.5
+     - 70.1
+     - 35.6
+     - 28.0
    * - vb3
-     - 45.9
-     - 96.4
-     - 96.1
-     - 26.2
-     - 21.9
+     - 44.5
+     - 95.3
+     - 94.6
+     - 25.7
+     - 20.9
    * - vbs
-     - 45.0
-     - 42.4
-     - 48.1
-     - 35.4
-     - 37.7
+     - 44.2
+     - 41.3
+     - 46.6
+     - 34.7
+     - 37.3
 
-These times are printed in the post logs of the wake run above, on the extracted layout.
+These times are printed in the post logs of the wake runs of the CI run at commit a1c2533, on
+the extracted layout.
 
 The boost's delay capacitor is emptied within a few nanoseconds whenever en is low, so a
 power-down of any length is followed by a full boost. After 30 ns of power-down the output is
-within 1 dB 117.2 ns after en rises again (row rewake_short), and when en falls 40 ns into a
-wake-up and rises 20 ns later it is within 1 dB 122.6 ns after the last rising edge (row
-rewake_edge). Both are worst at ss_cold, in the CI run named above.
+within 1 dB 116.8 ns after en rises again (row rewake_short, ss_cold), and when en falls 40 ns
+into a wake-up and rises 20 ns later it is within 1 dB 123.9 ns after the last rising edge (row
+rewake_edge, ss_hot), in the same CI run.
 
 .. figure:: img/lna_wake.png
    :width: 100%
@@ -461,17 +478,18 @@ Supply coupling and decoupling
 
 The macro shares its rail with the digital baseband. Its supply figures are given per volt of
 ripple at the board side of the vdd bond wire, which the benches drive from an ideal source
-through the 1 nH bond wire, with die vss returned through the 0.1 nH paddle. On the die, the
-decap cell holds 4 pF of undamped MIM for RF and fourteen 7.4 pF MIM units, each with 200 ohm
-of rppd in series (about 103 pF and 14 ohm in all).
+through the 1 nH bond wire, with die vss returned through the 0.1 nH paddle. On the die, two
+undamped 2 pF MIMs sit at the vdd pins of the stage loads, and fourteen 7.4 pF MIM units, each
+with 200 ohm of rppd in series (about 103 pF and 14 ohm in all), surround the bias block.
 
 The supply gain is the voltage from rf_out to die vss over the board-side ripple. It rises
-with frequency and is greatest at 1 GHz, -31.4 dB or lower at every corner, against a limit
+with frequency and is greatest at 1 GHz, -31.8 dB or lower at every corner, against a limit
 of -15 dB. The mixer's input port must be referred to die vss. The benches take it across the
 mixer model from rf_out to die vss, and the figure does not hold for a mixer referred to
 board ground, where the paddle's return adds to the signal path.
 
-The die rail stands 0.38 to 0.71 dB above the board-side ripple at its peak. A series-RC
+The die rail stands 0.29 to 0.48 dB above the board-side ripple at its peak (the CI run at
+commit a1c2533). A series-RC
 shunt behind an inductance lifts the rail a little below sqrt(2) f0 whatever its damping, so
 the project's 0 dB row die_vdd_peak is out of reach and stays unmet.
 
@@ -630,10 +648,9 @@ supply_gain(f) give S11 and S21 with 50-ohm ports, the noise figure (6.0 to 8.5 
 the mixer-port voltage over the board-side ripple (100 kHz to 12.5 GHz). The model holds the
 enabled amplifier only, with no wake-up and no large signal.
 
-Its agreement with the same netlist on transistors, extracted layout: the first three rows
-from the `signoff run signoff/lna.toml` of the clean-clone CI run at commit 9a38cfc, the last
-two from `signoff sim signoff/lna.toml model --samples 0 --out build/pulse-trains` on the core
-as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst:
+Its agreement with the same netlist on transistors, extracted layout, from the
+`signoff run signoff/lna.toml` of the clean-clone CI run at commit a1c2533 (the model bench's
+own log at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -642,23 +659,24 @@ as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst:
      - Greatest difference over the five corners
      - Limit
    * - S21 at 7.25 GHz (model_s21)
-     - 0.27 dB (ff_cold)
+     - 0.047 dB (ss_hot)
      - at most 1.0 dB
    * - S21 over 6.0 to 8.5 GHz (model_s21_aim, stretch)
-     - 0.296 dB (ff_cold)
+     - 0.096 dB (ff_cold)
      - aim 0.3 dB
    * - noise figure over 6.0 to 8.5 GHz (model_nf_aim, stretch)
-     - 0.26 dB (ss_hot)
+     - 0.011 dB (ff_hot)
      - aim 0.3 dB
    * - S11 over 6.0 to 8.5 GHz
-     - 1.17 dB (ff_cold, near -16 dB at mid-band)
+     - 4.00 dB (ff_cold)
      -
    * - supply gain, greatest over 1 MHz to 1 GHz
      - 0.17 dB (ff_cold)
      -
 
-At 8.5 GHz, where S11 is worst, the model reads S11 0.22 to 0.48 dB lower than the
-transistors.
+The S11 difference is taken point by point in dB over the band. At the worst point of the
+band, which the rows judge, the model's S11 lies within 0.13 dB of the transistors' at every
+corner (-10.80 against -10.82 dB at ss_cold).
 
 Pulse trains
 ------------
@@ -666,7 +684,8 @@ Pulse trains
 `make pulse-trains` runs the model through 10^4 radar frames a corner, each an en burst of 32
 pulses with seeded levels and timing, with a seeded baseband ripple on the board side of the
 bond wire and the wake-up envelope of the wake bench at that corner. It ran once with seed 7,
-on the core as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst.
+on the core as drawn at commit 50dadb6, before the wider fingers of doc/design_notes.rst and
+before the bonded input, and was not rerun for the present core.
 Over the five corners the ripple at the mixer port stayed at 1.44 mV peak or less, and a
 settled burst read 0.16 to 0.24 dB under S21 at 7.25 GHz because its spectrum spans the band.
 At ss_cold and ss_hot the bursts that start within the wake time (114 and 110 ns against the
@@ -679,8 +698,8 @@ Linearity
 ---------
 
 The stretch row iip3 (at least -10 dBm at tt) is not met. The two-tone intercept at 7.2 and
-7.3 GHz, from tones of -50 and -45 dBm, is -18.9 dBm at rf_out and -10.3 dBm at node b (the
-iip3 run of the clean-clone CI at commit 9a38cfc, extracted layout). The output follower sets
+7.3 GHz, from tones of -50 and -45 dBm, is -18.8 dBm at rf_out and -10.4 dBm at node b (the
+iip3 run of the clean-clone CI at commit a1c2533, extracted layout). The output follower sets
 it: its 2.5 mA into 50 ohm allows about 125 mV of peak swing, so the output intercept is near
 0 dBm and the input intercept is that less the gain of about 19 dB. Raising it to -10 dBm at
 full gain would take about five times the follower's current, far past the 18 mW power limit.
@@ -691,7 +710,8 @@ S21 near its 10 dB limit with a higher noise figure, which no bench here covers.
 Open rows
 ---------
 
-signoff/pending lists every row that is not met, with its reason:
+signoff/pending lists every row that is not met, with its reason. The figures are from the
+clean-clone CI run at commit a1c2533, on the extracted layout unless named.
 
 .. list-table::
    :header-rows: 1
@@ -700,23 +720,25 @@ signoff/pending lists every row that is not met, with its reason:
      - Best figure
      - Limit or aim
    * - die_vdd_peak (own row, out of reach after three recorded attempts)
-     - 0.38 to 0.71 dB
+     - 0.29 to 0.48 dB
      - at most 0 dB
    * - iip3 (stretch)
-     - -18.9 dBm at tt
+     - -18.8 dBm at tt
      - at least -10 dBm
-   * - s11_aim and nf_aim (stretch, the design review's aims)
-     - S11 -8.87 dB (ss_cold), NF 4.67 dB (ss_hot)
-     - -10 dB and 4.4 dB
+   * - nf_aim (stretch, the design review's aim)
+     - NF 4.54 dB (ss_hot)
+     - 4.4 dB
    * - mismatch_power_spread (stretch)
-     - sigma(P)/P of 1.96% over 20 samples at tt, from the CI run at commit 9a38cfc
+     - sigma(P)/P of 1.73% over 20 samples at tt
      - 1.5%
+   * - bias_headroom at four crossings (own row, three attempts recorded)
+     - 64 to 83 mV, schematic bias block
+     - at least 100 mV
 
-The stretch row mismatch_s21_spread is met, with a sigma of 0.27 dB for S21 at 7.25 GHz over
-20 samples at tt on the extracted layout, against the aim of 0.3 dB. The planted fault
-startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught
-on the extracted core and stays listed as a miss. The crossings of the ranges, run by
-`make crossings` on the extracted core with the bias deck on the schematic, meet every locked
-row, but the own row bias_headroom misses at four of them (64 to 83 mV against 100 mV). Three
-clean-clone CI runs of the same circuits took 32.2, 29.7 and 27.2 minutes against the 30-minute aim
-(row ci_time, three attempts recorded in signoff/attempts/).
+The stretch rows s11_aim (-10.82 dB against -10 dB) and mismatch_s21_spread (a sigma of
+0.29 dB against 0.3 dB) are met. The planted fault startup_pullup_on_en, a start-up slip drawn
+in the schematic alone, can no longer be caught on the extracted core and stays listed as a
+miss. The crossings of the ranges, run by `make crossings` on the extracted core with the bias
+decks on the schematic, meet every locked row, and the sense loop keeps 64 degrees or more
+there, but the own row bias_headroom misses at four of them. The clean-clone CI runs take
+longer than the specification's 30-minute aim (row ci_time, signoff/pending).

@@ -18,7 +18,7 @@ benches in benches/ unless they are named as hand estimates. The benches that in
 simulate the extracted core, whose wiring is extracted as capacitance only, and the fixture's
 pad, ESD pair and enable buffer. The noise_terms, bias, sense_loop and bias_offset benches
 hold the blocks one by one and stay on the schematic. On the extracted core the
-`signoff run signoff/lna.toml` of the clean-clone CI run at commit 72ed822 gives 16.74 mW at
+`signoff run signoff/lna.toml` of the clean-clone CI run at commit a1c2533 gives 16.74 mW at
 tt, 17.67 mW at mean plus three sigma over 20 samples, and 0.85 uA in power-down at ff,
 1.32 V and 85 C. The README gives every row from that run.
 
@@ -804,13 +804,14 @@ Two undamped 2 pF MIMs (xdec1 and xdec2 in lna_core) sit at the vdd taps of the 
 loads, under the vdd pins where L_d1 and L_d2 meet the core. The decap cell holds fourteen
 7.4 pF MIM units, each with 200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
 1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
-(vdd to die vss) 0.38 to 0.71 dB over the board-side ripple at its peak over the corners on
-the extracted core, and 0.19 to 0.33 dB on the schematic (row die_vdd_peak,
+(vdd to die vss) 0.29 to 0.48 dB over the board-side ripple at its peak over the corners on
+the extracted core (the clean-clone CI run at commit a1c2533), and 0.19 to 0.33 dB on the
+schematic of the core before the local load MIMs (row die_vdd_peak,
 `signoff sim signoff/lna.toml psr --samples 0`). A series-RC shunt behind an inductance always lifts the rail a little
 below sqrt(2) f0, by about 10 log(1 + Z0^2/R^2), so the project's 0 dB row is out of reach
 and listed in signoff/pending with its three attempts. The mixer's input port is referred to
 die vss: the supply gain of the psr bench (row supply_gain) is the voltage from rf_out to
-die vss over the board-side ripple, -31.5 dB or lower at every corner on the extracted core.
+die vss over the board-side ripple, -31.8 dB or lower at every corner on the extracted core.
 
 Power-down leakage
 ------------------
@@ -1541,9 +1542,8 @@ where S11 is worst, the model reads 0.22 to 0.48 dB lower (better) than the tran
 its S11 row carries that much less margin than it shows. The model's own rows
 (model_s21_min, model_s11 and model_nf) hold the specification's limits on its figures.
 
-With L_pad, the ESD pair and L_in of 1.2 nH, the core awaits its new layout. From
-`signoff sim signoff/lna.toml model --corner CORNER --schematic --samples 0`, schematic of
-lna_core:
+With L_pad, the ESD pair, L_in of 1.2 nH and the compact floorplan, the model bench of the
+clean-clone CI run at commit a1c2533 (extracted layout) gives:
 
 .. list-table::
    :header-rows: 1
@@ -1555,36 +1555,38 @@ lna_core:
      - NF error over the band (dB)
      - Supply gain error (dB)
    * - tt
-     - 0.06
-     - 0.06
-     - 0.86
-     - 0.01
-     - 0.13
-   * - ss_cold
-     - 0.04
-     - 0.06
-     - 1.19
-     - 0.01
-     - 0.13
-   * - ss_hot
-     - 0.02
-     - 0.04
-     - 0.92
-     - 0.01
-     - 0.11
-   * - ff_cold
-     - 0.10
-     - 0.11
-     - 0.66
-     - 0.00
+     - 0.018
+     - 0.054
+     - 3.97
+     - 0.006
      - 0.15
-   * - ff_hot
-     - 0.08
-     - 0.09
-     - 0.75
-     - 0.00
+   * - ss_cold
+     - 0.015
+     - 0.018
+     - 1.76
+     - 0.005
+     - 0.14
+   * - ss_hot
+     - 0.047
+     - 0.047
+     - 0.74
+     - 0.009
      - 0.13
+   * - ff_cold
+     - 0.022
+     - 0.096
+     - 4.00
+     - 0.007
+     - 0.17
+   * - ff_hot
+     - 0.022
+     - 0.078
+     - 1.59
+     - 0.011
+     - 0.15
 
-The model's S11 is greatest at ff_cold, -14.05 dB against -14.05 dB on the transistors. The
-planted fault l_in_decimal_slip (L_in written as 12 nH for 1.2 nH) fails model_s11 at every
-corner on the schematic, with S11 of -7.19 to -6.66 dB.
+The S11 error over the band is again largest where S11 is deep. At the band's worst point,
+which the rows judge, the model's S11 lies within 0.13 dB of the transistors' at every corner
+(-10.80 against -10.82 dB at ss_cold). The planted fault l_in_decimal_slip (L_in written as
+12 nH for 1.2 nH) fails model_s11 at every corner: the faults check of the same CI run reads
+-5.28 to -4.90 dB on the extracted core.

@@ -494,5 +494,7 @@ large conductance beside the rest of the matrix, and ngspice's relative pivot te
 reorders the matrix at nearly every step. With pivrel lowered from 1e-3 to 1e-5 in
 signoff/lna.toml the cut took 44 s, and the wake record at tt gave the same settling time,
 gain and tail error as the CI run to every printed digit, in 522 s alone. The sp, noise, psr
-and loop benches at ss_hot also printed the same figures. A pad diode alone without the
+and loop benches at ss_hot also printed the same figures. Over the whole CI run at commit
+a1c2533 the transient figures at the other corners moved by 0.1 ns or less and the model's rows by
+0.02 dB or less, and the run took 2029 s (33.8 minutes), so ci_time stays in signoff/pending. A pad diode alone without the
 substrate diodes took 54 s, so both kinds of diode take part.

@@ -46,7 +46,7 @@ The figures below are simulated on the capacitance-only extraction of the drawn 
 the inductor models and the test fixture of benches/fixture.sp (bond wire, paddle, pad with
 the kit's ESD pair, and the kit's enable buffer extracted from its own layout), at the corners
 of signoff/lna.limits.toml, unless the row says schematic. Every figure comes from the
-`signoff run signoff/lna.toml` of a clean-clone `.ci/run` at commit 72ed822. Mismatch rows use
+`signoff run signoff/lna.toml` of a clean-clone `.ci/run` at commit a1c2533. Mismatch rows use
 20 fixed-seed samples at tt. The bias rows come from decks that hold the schematic blocks
 alone. `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and the LEF check, with
 S21 of 14.75 dB or more on the core alone and an area of 1.61e5 um2.
@@ -57,7 +57,7 @@ S21 of 14.75 dB or more on the core alone and an area of 1.61e5 um2.
 | nf | noise figure, greatest over the band | <= 5.0 dB | 4.54 dB | ss_hot | noise | met |
 | s11 | S11, greatest over the band | <= -8 dB | -10.82 dB | ss_cold | sp | met |
 | supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.8 dB | ss_hot | psr | met |
-| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 115.9 ns | ss_cold | wake | met |
+| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 115.8 ns | ss_cold | wake | met |
 | pd_current | power-down current at 85 C | <= 2 uA | 0.85 uA | ff_cold, 1.32 V | pd | met |
 | power | power at tt, enabled, no signal | <= 18 mW | 16.74 mW | tt | power | met |
 | function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.22 dB | tt | wake | met |
@@ -69,8 +69,8 @@ S21 of 14.75 dB or more on the core alone and an area of 1.61e5 um2.
 | mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.67 mW | tt | power | met |
 | model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.05 dB | ss_hot | model | met |
 | wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.20 dB | ss_cold | wake | met |
-| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 116.7 ns | ss_cold | rewake_short | met |
-| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 124.0 ns | ss_hot | rewake_edge | met |
+| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 116.8 ns | ss_cold | rewake_short | met |
+| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 123.9 ns | ss_hot | rewake_edge | met |
 | s11_pad (own row) | S11 with 50 fF more at the pad | <= -8 dB | -10.15 dB | ss_cold | sp | met |
 | wired_s21 (own row) | S21 with each core port through its drawn wire's resistance | >= 10 dB | 13.96 dB | ss_hot | wired_sp | met |
 | wired_s11 (own row) | S11 with the same wires | <= -8 dB | -10.95 dB | ss_cold | wired_sp | met |
@@ -86,8 +86,8 @@ S21 of 14.75 dB or more on the core alone and an area of 1.61e5 um2.
 | model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 14.79 dB | ss_hot | model | met |
 | model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -10.80 dB | ss_cold | model | met |
 | model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.55 dB | ss_hot | model | met |
-| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.097 dB | ff_cold | model | met |
-| model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.010 dB | ff_hot | model | met |
+| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.096 dB | ff_cold | model | met |
+| model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.011 dB | ff_hot | model | met |
 | s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -10.82 dB | ss_cold | sp | met |
 | nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.54 dB | ss_hot | noise | unmet, gates nothing |
 | mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.29 dB | tt | sp | met |
