@@ -5,7 +5,9 @@ BENCHES = sp noise wired_sp wired_noise noise_terms psr wake rewake_short rewake
 CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
 CROSSING_BENCHES = bias sense_loop sp noise psr loop pd startup
 
-.PHONY: all setup tables layout wires typical test signoff crossings pulse-trains plots clean
+JOINED = build/joined/lna_core.spice
+
+.PHONY: all setup tables layout joined wires typical test signoff crossings pulse-trains plots clean
 
 all: typical
 
@@ -18,12 +20,18 @@ tables: setup
 layout: setup
 	$(PYTHON) tools/layout/lna_core.py
 
+# magic's netlist of lna_core with its identical fingers joined, which signoff/lna.toml simulates
+# lna.toml's extract would check the joined file it names, so magic's own comes through lna_core.toml
+joined: layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(PYTHON) tools/join_fingers.py build/extracted/lna_core.spice $(JOINED)
+
 # the benches read the committed wire table, which signoff holds equal to the built one
 wires: layout
 	cp build/gds/wires.inc benches/wires.inc
 
 # every bench runs; signoff sim exits non-zero on a missed row, so the misses are named at the end
-typical: tables layout
+typical: tables joined
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
@@ -34,12 +42,12 @@ typical: tables layout
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: tables layout
+signoff: tables joined
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/lna_core.toml
 
 # outside ci: the shortest benches at the crossings of the ranges
-crossings: tables layout
+crossings: tables joined
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "== $$corner"; \
@@ -49,7 +57,7 @@ crossings: tables layout
 
 # outside ci: long radar records through the model, from its fitted admittances and the
 # wake record at each corner
-pulse-trains: tables layout
+pulse-trains: tables joined
 	$(SIGNOFF) sim $(CONFIG) model wake --samples 0 --out build/pulse-trains
 	$(PYTHON) -m model.pulse_trains --runs build/pulse-trains/spec --frames 10000 --seed 7 \
 		| tee build/pulse-trains/summary.txt
@@ -57,7 +65,7 @@ pulse-trains: tables layout
 # outside ci: the datasheet's runs on the extracted core, one after the other, then its figures
 # signoff sim exits non-zero whenever a row misses (die_vdd_peak is out of reach), so make goes
 # on, and tools/plots.py refuses a missing folder, corner, column or failed log
-plots: tables layout
+plots: tables joined
 	rm -rf build/datasheet/corners build/datasheet/wake build/datasheet/mismatch
 	-$(SIGNOFF) sim $(CONFIG) sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners
 	-$(SIGNOFF) sim $(CONFIG) wake --samples 0 --out build/datasheet/wake

@@ -498,3 +498,36 @@ and loop benches at ss_hot also printed the same figures. Over the whole CI run 
 a1c2533 the transient figures at the other corners moved by 0.1 ns or less and the model's rows by
 0.02 dB or less, and the run took 2029 s (33.8 minutes), so ci_time stays in signoff/pending. A pad diode alone without the
 substrate diodes took 54 s, so both kinds of diode take part.
+
+Joined fingers
+--------------
+
+Magic's netlist of lna_core holds one MOS device a finger, 502 in all, and the transient
+benches spend their time evaluating them. Many fingers are identical: the same four nets, once
+drain and source are taken in either order with their junction areas exchanged to match, and
+the same w, l, ad, as, pd and ps. tools/join_fingers.py writes each such class as one instance
+with m equal to its count (`make joined`, 114 instances), and leaves every capacitor,
+resistor and MIM as Magic wrote them. The kit's MOS subcircuit passes m to the model's mult,
+so the joined netlist is the same circuit. Summing a class into one device with ng is not,
+because the model then gives M1 325 fF of gate capacitance against 474 fF for its fingers.
+
+The joined netlist replaces Magic's in signoff/lna.toml only where every row at the five
+corners agrees on both netlists within these tolerances, set before the runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Tolerance
+   * - gains, match, noise figure, supply gain, die rail, tail error, intercept, the model's figures (dB)
+     - 0.01 dB
+   * - wake and rewake times (ns)
+     - 0.1 ns
+   * - power, power-down current, start-up ratio, mu
+     - 0.1 %
+   * - phase margins
+     - 0.1 deg
+
+The bias rows simulate the bias block's schematic alone and do not read the core, so they are
+equal on both by construction. The mismatch rows are not held to these tolerances, because the
+kit draws each instance's length and width offsets once, however many fingers it holds.
