@@ -62,7 +62,7 @@ xbm1 vb1 boostb vb1 vss sg13_lv_nmos w=8u l=0.5u ng=1 ; half-size dummy for xbn1
 
 * vb3 replica
 xms5 source3 enb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3 ; switch
-xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 units, 0.1875 ma
+xmp5 gate3 pgate source3 vdd sg13_lv_pmos w=55u l=0.5u ng=11 ; 11 units, 0.1375 ma
 * m3's replica sits beside m3 in gain_stage
 xpng3 gate3 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; power-down pull-down
 xrf3 gate3 vb3 vss rppd w=0.5u l=8u ; 4.2 kohm, 9 mhz with 4 pf

@@ -94,7 +94,7 @@ MIRRORS = (
     ("xmp2", "pgate", "core2", 20, 0.5, 4),
     ("xmp3", "cascode", "sense", 125, 0.5, 25),
     ("xmp4", "gate1", "drive", 180, 0.5, 36),
-    ("xmp5", "gate3", "source3", 75, 0.5, 15),
+    ("xmp5", "gate3", "source3", 55, 0.5, 11),
     ("xmp6", "gatesink", "source6", 40, 0.5, 8),
 )
 MIRROR_GATE = "pgate"

@@ -21,9 +21,9 @@ CAPS = {"xcin": 42, "xcf1": 63, "xdec1": 36, "xdec2": 36}
 PLATE = 0.6
 
 # currents into vss at tt, from the comments of circuits/*.sp (the bias block's own from its total)
-CURRENTS = {"xm1": 5.7e-3, "xm1r": 0.3125e-3, "xm2f": 1.0e-3, "xm3": 3.0e-3, "xm3r": 0.1875e-3,
+CURRENTS = {"xm1": 5.7e-3, "xm1r": 0.3125e-3, "xm2f": 1.0e-3, "xm3": 2.2e-3, "xm3r": 0.1375e-3,
             "xm6f": 2.5e-3, "xmsf": 0.1e-3}
-BIAS_CURRENT = 1.3e-3
+BIAS_CURRENT = 1.25e-3
 
 EDGE = 4.0
 SPINE = 12.0
