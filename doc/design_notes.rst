@@ -531,3 +531,71 @@ corners agrees on both netlists within these tolerances, set before the runs:
 The bias rows simulate the bias block's schematic alone and do not read the core, so they are
 equal on both by construction. The mismatch rows are not held to these tolerances, because the
 kit draws each instance's length and width offsets once, however many fingers it holds.
+
+Both netlists ran every bench of signoff/lna.toml at the five corners on the core of commit
+9fba0c3, with the 20 mismatch samples at tt (`signoff sim signoff/lna.toml BENCHES -D
+netlist=PATH --out build/equivalence/NAME`, with Magic's netlist from `make joined` and the
+joined one beside it). Every transistor row agrees within its tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Largest difference, joined less Magic's
+   * - s21, nf, s11, supply_gain, function_tt, stability, loop_margin, startup, power, s11_pad,
+       wired_s21, wired_s11, wired_nf, nf_stretch, die_vdd_peak and the aims on them
+     - none at the printed resolution, at every corner
+   * - the bias rows (schematic)
+     - none
+   * - wake
+     - -0.012 ns (ss_hot)
+   * - rewake_short
+     - +0.022 ns (ss_hot)
+   * - rewake_edge
+     - +0.082 ns (ss_hot)
+   * - wake_tail
+     - +0.0001 dB (ss_hot)
+   * - function
+     - -0.0001 dB (ss_hot)
+   * - pd_current
+     - -0.010 % (ss_cold, 85 C, 1.32 V)
+   * - iip3
+     - +0.0003 dB (tt)
+   * - model_s21, model_s21_min, model_s11, model_nf, model_s21_aim, model_nf_aim
+     - +0.054, -0.057, +0.125, +0.009, -0.041 and +0.005 dB
+
+The model rows exceed 0.01 dB, and the cause lies in the model's admittance deck, not in the
+netlist. Its transistor reference runs (S-parameters, noise and supply gain of the amplifier
+on the same netlist) agree to a relative 2e-7, and of its port admittances only the imaginary
+part of each self-admittance at a, b, x, pk1 and pk2 differs, by 0.1 to 2%. The deck drives
+each port through a 1 F capacitor, so a self-admittance comes from a difference of about
+1e-13 V between the source and its node, and rounding leaves it about three digits. With
+1 mF in place of 1 F the two netlists agree to 2.5e-5, and Magic's own self-admittances move
+by 0.1 to 2% against the 1 F runs (runs of the tt admittance deck by hand, outside the
+project). The model's figures therefore carry about 0.1 dB of numerical noise whichever
+netlist it reads, well inside the model rows' margins.
+
+The mismatch rows differ by design (design review D2). Over the same 20 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Magic's netlist
+     - Joined netlist
+   * - mismatch_power (mean plus 3 sigma)
+     - 17.67 mW
+     - 18.16 mW
+   * - mismatch_power_spread (sigma over mean)
+     - 1.73 %
+     - 2.70 %
+   * - mismatch_s21 (mean less 3 sigma)
+     - 18.56 dB
+     - 18.20 dB
+   * - mismatch_s21_spread (sigma)
+     - 0.29 dB
+     - 0.37 dB
+
+The runs under build/equivalence/NAME/spec took 220 core-minutes on Magic's netlist and 39 on
+the joined one, 119 to 132 s for a wake record against 519 to 745 s, and 37.8 against
+7.0 minutes of wall time on 7 workers. The joined netlist was adopted.
