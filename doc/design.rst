@@ -660,12 +660,12 @@ is tools/gmid.py). Each device line in circuits/ carries the table point that se
      - 10 uA/um, gm/ID 12.1, V_DSsat 0.16 V
    * - M3
      - 4 x 40 / 0.13
-     - 3.0 mA
-     - 18.8 uA/um, gm/ID 10.7
+     - 2.2 mA
+     - 13.75 uA/um, gm/ID 11.7
    * - M4
      - 160 / 0.13
-     - 3.0 mA
-     - 18.8 uA/um, gm/ID 10.7
+     - 2.2 mA
+     - 13.75 uA/um, gm/ID 11.7
    * - M5
      - 190 / 0.13
      - 2.5 mA
@@ -739,10 +739,11 @@ on the finger width, because the extracted core simulates each finger as a trans
 replica, so its ratio is 19. M1 is wider than the plan's 320 um, which
 costs 0.7 mA and buys about 0.15 dB of noise figure and 0.5 dB of gain.
 
-M1 and M3 are netlisted as four instances each, and their replicas as two. The kit's
-mismatch model draws one length error of 2 nm for each instance (1.5% of L at 0.13 um), so
-a single instance of 76 fingers would carry one draw for the whole array. The layout draws
-the instances side by side, and LVS merges them.
+M1 and M3 are netlisted as four instances each, and their replicas as two. The layout draws
+the instances side by side, and LVS merges them. The kit's mismatch model draws one length
+error of 2 nm for each instance (1.5% of L at 0.13 um). The rows simulate the joined netlist
+(Layout, Joined netlist), where M1's 76 fingers are three instances (69 inner fingers and two
+kinds of end finger) and so take three length draws.
 
 Bias
 ----
@@ -761,7 +762,8 @@ three replicas:
   replica carries its share at M1's drain voltage, because M1's drain follows vdd and a
   plain diode replica ran M1 22% high at ff, 1.32 V. M1 runs 1.4 to 2.1% over its ratio of
   19 at the five corners (row m1_replica).
-* vb3 from a 10 um diode replica of M3, drawn beside M3 in the gain stage.
+* vb3 from a 10 um diode replica of M3 at 0.1375 mA (11 units), drawn beside M3 in the gain
+  stage.
 * vbs from a 10 um replica of the follower sinks at 0.1 mA (8 units), with its own footer
   and a level shift, so its drain sits near the sinks' 0.35 V. It is drawn beside M6 in the
   buffer.
@@ -1063,17 +1065,92 @@ Budgets as built
    * - M2 and its sink
      - 1.0 mA
    * - M3, M4
-     - 3.0 mA
+     - 2.2 mA
    * - M5, M6
      - 2.5 mA
    * - bias
-     - 1.15 mA
+     - 1.10 mA
    * - total
-     - 14.0 mA, 16.7 mW at 1.2 V
+     - 13.3 mA, 15.93 mW at 1.2 V
 
 The buffer runs at 2.5 mA rather than the plan's 3 mA so that the power over mismatch (mean
-plus three sigma) stays below 18 mW: 17.80 mW over 60 samples at seed 7, with sigma(P) of
-0.40 mW (`signoff sim signoff/lna.toml power --corner tt --samples 60 --seed 7`).
+plus three sigma) stays below 18 mW. M3 runs at 2.2 mA for the same reason (Power over
+mismatch, below).
+
+Power over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The kit draws each MOS instance's length and width offsets (sigma 2 and 4 nm) once, however
+many fingers it holds, and its threshold and mobility factors with a sigma that falls as the
+square root of the instance's area. The rows simulate the joined netlist, where a class of
+identical fingers is one instance and takes one length draw, as the schematic's instances do.
+Magic's netlist gave each finger its own draw and so averaged the length error away (design
+review D2). On the joined netlist of commit 9fba0c3, with M3 at 3.0 mA, sigma(P) over the 20
+samples at tt was 2.70% of P against 1.73% on Magic's, and the mismatch_power row read
+18.16 mW (mean 16.79 mW) against the specification's 18 mW.
+
+tools/mismatch_terms.py moves each instance of the joined netlist by one sigma of each draw in
+turn and reruns the power bench at tt. At commit 9fba0c3 the root-sum-square of its terms was
+0.41 mW (0.45 mW over the samples), and 0.35 mW with one length draw a finger (0.29 mW over
+the samples on Magic's netlist). The largest terms, each device's instances taken together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Length term (uW)
+     - Threshold term (uW)
+     - Share of the variance
+   * - xm1r, M1's replica (4 fingers)
+     - 123
+     - 167
+     - 26%
+   * - xmn1, the reference's short NMOS (4 fingers)
+     - 87
+     - 179
+     - 23%
+   * - M1 (76 fingers)
+     - 150
+     - 41
+     - 14%
+   * - xmp2, the mirror diode
+     - 49
+     - 122
+     - 10%
+   * - xm3r, M3's replica
+     - 52
+     - 116
+     - 10%
+   * - xmsr, the sinks' replica
+     - 22
+     - 113
+     - 8%
+   * - M3 (32 fingers)
+     - 77
+     - 31
+     - 4%
+
+Every large term is a current setter, and its error scales a branch: M1 and its replica
+(40% of the variance) the 5.7 mA of M1, the reference and the mirror diode (34%) every branch.
+None of them is cheap to shrink. A replica's threshold term falls as the square root of its
+area, but at its device's current density its area is its current, so twice M1's replica
+would cost 0.38 mW of mean power for about 0.05 mW of three sigma. M1 and its replica must
+keep 0.13 um for the noise figure, so their length terms cannot be diluted by a longer
+channel. The reference pair is already at twice its first area, and four times would put about
+6 pF on ngate (doc/design_notes.rst, Current spread over mismatch).
+
+The mean is the cheaper figure. M3's current enters the noise figure only through the second
+stage's terms, which the first stage's gain divides, and S21 stood 4.75 dB over its limit at
+ss_hot. The vb3 mirror now has 11 units in place of 15, so M3 runs at 2.2 mA (13.75 uA/um,
+gm/ID 11.7) with its width, its capacitances and the peaking network unchanged, and gm3 falls
+from 32 to 26 mS. The tool gives 0.40 mW of sigma(P) for the new circuit, with the same terms
+leading. On the joined netlist (`signoff sim signoff/lna.toml power sp noise --corner tt`
+and the five corners for sp and noise, commit ed617bd) the power at tt is 15.93 mW, the row
+reads 17.11 mW at mean plus three sigma (sigma 0.34 mW over the 20 samples), the least S21
+13.31 dB and the greatest noise figure 4.64 dB (both ss_hot), against 14.75 and 4.54 dB before.
+The lower gain ahead of the output follower raises IIP3 at tt from -18.8 to -17.3 dBm.
+With less current drawn, the die rail is less damped behind the bond wire, and its peak over
+the board ripple (die_vdd_peak, out of reach) rises from 0.48 to 0.59 dB at ss_hot.
 
 Layout
 ------
@@ -1333,9 +1410,9 @@ fingers and pitch, with a two-finger dummy at each end. M1's gate is joined by a
 a Metal1 and a Metal2 bar at both ends of every finger, and x enters both Metal2 bars through
 a Metal3 column at the left end of the row.
 
-The 92 PMOS mirror units of the bias block (xmp1 to xmp6, 5/0.5 um each) are single fingers
+The 88 PMOS mirror units of the bias block (xmp1 to xmp6, 5/0.5 um each) are single fingers
 in one row, placed symmetrically about its centre with a dummy at each end. Each device's
-units are spread evenly over each half. xmp3 and xmp5 have an odd number of units (25 and 15),
+units are spread evenly over each half. xmp3 and xmp5 have an odd number of units (25 and 11),
 and their odd units take the two centre places. The reference pair xmn1 and xmn2 is placed
 side by side in the same orientation.
 
@@ -1406,6 +1483,18 @@ The planted fault, tests/faults/xcin_plate_via_missing.patch, leaves out the via
 the Metal3 wire of x and the Metal5 bottom plate of C_in, which also carries the x pin. The
 input stage's gate is then cut off from C_in and from the pin. The faults check applies it to a copy of the project, rebuilds the core and
 finds it in LVS, where port x lacks one cap_cmim bottom plate.
+
+Joined netlist
+~~~~~~~~~~~~~~
+
+signoff/lna.toml simulates lna_core from build/joined/lna_core.spice, which `make joined`
+writes from Magic's netlist with tools/join_fingers.py. Fingers with the same model, the same
+four nets (drain and source in either order, with their junction areas exchanged to match)
+and the same w, l, ad, as, pd and ps become one instance with m equal to their count.
+Capacitors, resistors and MIMs pass unchanged. signoff holds the file to the schematic and to
+Magic's capacitance before a bench reads it, and lna_core.toml keeps Magic's own netlist.
+The 498 fingers of the present core become 114 instances. The comparison of every row on both
+netlists is in doc/design_notes.rst (Joined fingers).
 
 Model
 -----
