@@ -8,8 +8,8 @@ it sleeps with en low, drawing leakage alone, and it returns to full gain within
 time after en rises. The drawn core, lna_core, holds every transistor, resistor and
 capacitor. The six inductors are placed outside it and are models here. rf_in meets a bond pad
 with the kit's 2 kV ESD pair. Over the five corners the extracted layout, bonded that way,
-gives 14.75 dB or more of S21 and a noise figure of 4.54 dB or less across the band, S11 of
--10.82 dB or less, 16.74 mW at tt, and a wake-up of 115.8 ns or less (runs and limits under
+gives 13.31 dB or more of S21 and a noise figure of 4.64 dB or less across the band, S11 of
+-11.25 dB or less, 15.93 mW at tt, and a wake-up of 125.9 ns or less (runs and limits under
 Electrical characteristics).
 
 Every figure in this document comes from an extracted layout unless it says otherwise. The
@@ -140,9 +140,10 @@ rf_in is meant for a bond pad of about 50 fF with the kit's 2 kV ESD pair (diode
 vdd and diodevss_2kv to vss, about 53 fF together), placed between the pad and L_pad. The
 benches hold the pad and the pair in the fixture (benches/fixture.sp), so every figure of this
 document includes them. The pad sits at DC ground through the 50-ohm source and C_in blocks
-the gate bias, so the ESD diodes stay reverse biased or at zero bias. Their leakage leaves the
-power-down current at 0.85 uA at ff, 85 C and 1.32 V, as without them (pd bench on the core
-of commit fd93b53 with the pair added).
+the gate bias, so the ESD diodes stay reverse biased or at zero bias. The power-down current
+with the pair is 0.84 uA at ff, 85 C and 1.32 V (row pd_current). The pd bench on the core of
+commit fd93b53 gave the same current with and without the pair, and that comparison was not
+repeated on the present core.
 
 The match leaves room for the integrator's own pad and routing. With 50 fF at the pad beyond
 the fixture's, S11 stays at -8 dB or lower at every corner (row s11_pad). A larger pad, a
@@ -156,8 +157,9 @@ The benches place the macro in the fixture of benches/fixture.sp: a 1 nH bond wi
 0.1 ohm from the board supply to vdd, a 0.1 nH paddle with 0.01 ohm from vss to board ground,
 50 fF of pad capacitance with the kit's 2 kV ESD pair at rf_in, and the kit's sg13g2_buf_1
 driving en from vdd. The source at rf_in is 50 ohm and the mixer input is 50 ohm from rf_out
-to die vss. lna_core in every run is its Magic extraction, and the enable buffer is extracted
-from the kit's own layout.
+to die vss. lna_core in every run is its Magic extraction with identical fingers joined (the
+same circuit, doc/design_notes.rst, Joined fingers), and the enable buffer is extracted from
+the kit's own layout.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +198,7 @@ from the kit's own layout.
 Min and max are the least and greatest value over the five corners and Typ is the value at
 tt. Limits are the specification's, and an own row is one that the project adds. Every row
 below comes from the `signoff run signoff/lna.toml` of the clean-clone CI run at commit
-a1c2533, on the extracted layout.
+7ab0e1d, on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -210,92 +212,92 @@ a1c2533, on the extracted layout.
      - Unit
    * - S21 (s21)
      - least over 6.0 to 8.5 GHz
-     - 14.75
-     - 16.96
-     - 18.63
+     - 13.31
+     - 15.50
+     - 17.20
      - at least 10
      - dB
    * - noise figure (nf)
      - greatest over 6.0 to 8.5 GHz, from .noise
-     - 3.18
-     - 3.74
-     - 4.54
+     - 3.23
+     - 3.81
+     - 4.64
      - at most 5.0
      - dB
    * - S11 (s11)
      - greatest over 6.0 to 8.5 GHz
-     - -12.19
-     - -11.58
-     - -10.82
+     - -12.71
+     - -12.07
+     - -11.25
      - at most -8
      - dB
    * - S11 with 50 fF more at the pad (s11_pad, own row)
      - greatest over 6.0 to 8.5 GHz
-     - -11.22
-     - -10.75
-     - -10.15
+     - -11.74
+     - -11.23
+     - -10.57
      - at most -8
      - dB
    * - S21 with the wires' resistance (wired_s21, own row)
      - least over 6.0 to 8.5 GHz
-     - 13.96
-     - 16.13
-     - 17.77
+     - 12.55
+     - 14.71
+     - 16.38
      - at least 10
      - dB
    * - S11 with the wires' resistance (wired_s11, own row)
      - greatest over 6.0 to 8.5 GHz
-     - -12.67
-     - -11.88
-     - -10.95
+     - -13.11
+     - -12.29
+     - -11.31
      - at most -8
      - dB
    * - noise figure with the wires' resistance (wired_nf, own row)
      - greatest over 6.0 to 8.5 GHz
-     - 3.26
-     - 3.84
-     - 4.67
+     - 3.32
+     - 3.92
+     - 4.78
      - at most 5.0
      - dB
    * - supply gain (supply_gain)
      - rf_out to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - -35.13
-     - -33.39
-     - -31.80
+     - -34.63
+     - -32.94
+     - -31.41
      - at most -15
      - dB
    * - die rail peak (die_vdd_peak, own row)
      - vdd to die vss over the board-side ripple, greatest over 1 MHz to 1 GHz
-     - 0.29
-     - 0.29
-     - 0.48
+     - 0.34
+     - 0.34
+     - 0.59
      - at most 0, unmet and out of reach
      - dB
    * - power-down current (pd_current)
      - en low, 85 C, supply 1.08, 1.2 and 1.32 V
      - 0.024
-     - 0.185
-     - 0.846
+     - 0.184
+     - 0.844
      - at most 2
      - uA
    * - power (power)
      - enabled, no signal, tt only
      -
-     - 16.74
+     - 15.93
      -
      - at most 18
      - mW
    * - stability factor mu (stability)
      - Edwards-Sinsky, least over 1 to 30 GHz
-     - 1.221
+     - 1.222
      - 1.256
      - 1.256
      - at least 1
      -
    * - loop phase margin (loop_margin)
      - input stage's feedback loop, input port open
-     - 86.6
-     - 117.4
+     - 99.5
+     - 143.2
      - 154.5
      - at least 45
      - deg
@@ -308,7 +310,7 @@ a1c2533, on the extracted layout.
      -
 
 The power-down current is least at ss and 1.08 V and greatest at ff and 1.32 V. The Typ
-value is tt at 1.2 V. At tt the noise figure of 3.74 dB also meets the stretch row nf_stretch
+value is tt at 1.2 V. At tt the noise figure of 3.81 dB also meets the stretch row nf_stretch
 (at most 4.0 dB).
 
 A -40 dBm tone at 7.25 GHz drives rf_in while en rises from full power-down (wake), after a
@@ -326,41 +328,43 @@ A -40 dBm tone at 7.25 GHz drives rf_in while en rises from full power-down (wak
      - Unit
    * - wake-up time (wake)
      - en rising to the output within 1 dB of its settled amplitude
-     - 52.2
-     - 73.6
-     - 115.8
+     - 55.3
+     - 76.9
+     - 125.9
      - at most 200
      - ns
    * - transient gain (function_tt, function)
      - settled tone, source EMF to rf_out into 50 ohm
-     - 17.49
-     - 19.22
-     - 20.54
+     - 15.97
+     - 17.69
+     - 19.02
      - at least 10
      - dB
    * - wake tail (wake_tail, own row)
      - last 30 ns of the record against the settled amplitude from .ac
-     - 0.112
-     - 0.135
-     - 0.204
+     - 0.094
+     - 0.111
+     - 0.175
      - at most 0.5
      - dB
    * - wake after a short power-down (rewake_short, own row)
      - en low for 30 ns, then high, to within 1 dB
-     - 51.9
-     - 74.3
-     - 116.8
+     - 55.1
+     - 77.4
+     - 126.9
      - at most 200
      - ns
    * - wake after an en edge during wake-up (rewake_edge, own row)
      - en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB
-     - 52.3
-     - 76.2
-     - 123.9
+     - 55.5
+     - 78.9
+     - 133.7
      - at most 200
      - ns
 
-The mismatch rows use 20 fixed-seed mismatch samples at tt and no trim.
+The mismatch rows use 20 fixed-seed mismatch samples at tt on the joined netlist, with no
+trim. The kit draws each MOS instance's length offset once, however many fingers it holds, so
+the samples spread as the schematic's instances do (doc/design_review.rst, D2).
 
 .. list-table::
    :header-rows: 1
@@ -374,19 +378,19 @@ The mismatch rows use 20 fixed-seed mismatch samples at tt and no trim.
      - Limit
      - Unit
    * - S21 at 7.25 GHz (mismatch_s21)
-     - 18.82
-     - 19.42
-     - 20.05
-     - 0.286
-     - 18.56
+     - 17.25
+     - 17.88
+     - 18.54
+     - 0.364
+     - 16.79
      - at least 10, mean less 3 sigma
      - dB
    * - power (mismatch_power)
-     - 16.21
-     - 16.79
-     - 17.41
-     - 0.291
-     - 17.67
+     - 15.51
+     - 16.08
+     - 16.91
+     - 0.341
+     - 17.11
      - at most 18, mean plus 3 sigma
      - mW
 
@@ -394,8 +398,8 @@ The bias rows, which run on the schematic bias block, and the IIP3 stretch row a
 of these tables.
 
 The figures of this document were drawn by tools/plots.py (`make plots`) from runs of the
-circuits and layout of commit a1c2533, on the extracted layout. Their commands are given
-under each figure.
+circuits and layout of commit 7ab0e1d, on the joined extracted netlist. Their commands are
+given under each figure.
 
 .. figure:: img/lna_sparameters.png
    :width: 100%
@@ -420,13 +424,13 @@ Power-down and wake-up
 ----------------------
 
 With en low the bias block turns every branch off, and every path from vdd to vss holds two
-devices off in series. The supply current is then leakage alone, 0.85 uA or less at 85 C over
+devices off in series. The supply current is then leakage alone, 0.84 uA or less at 85 C over
 process and supply, the ESD pair's leakage included.
 
 When en rises, the reference starts and the three gate biases (vb1, vb3 and vbs) charge
 through their RC filters. A wake boost shorts the filter resistors for a fixed time after the
 rising edge, set by an 82 kohm and 1 pF delay. The output is within 1 dB of its
-settled amplitude 115.8 ns or less after the edge at every corner, against a limit of
+settled amplitude 125.9 ns or less after the edge at every corner, against a limit of
 200 ns. The gate biases come within 1% of their operating points first:
 
 .. list-table::
@@ -440,31 +444,31 @@ settled amplitude 115.8 ns or less after the edge at every corner, against a lim
      - ff_hot (ns)
    * - vb1
      - 38.7
-     - 68.5
-     - 70.1
-     - 35.6
+     - 68.3
+     - 70.2
+     - 34.6
      - 28.0
    * - vb3
-     - 44.5
-     - 95.3
-     - 94.6
-     - 25.7
-     - 20.9
+     - 52.2
+     - 117.5
+     - 96.1
+     - 22.4
+     - 30.3
    * - vbs
-     - 44.2
-     - 41.3
-     - 46.6
-     - 34.7
-     - 37.3
+     - 43.4
+     - 41.2
+     - 46.3
+     - 33.7
+     - 36.2
 
-These times are printed in the post logs of the wake runs of the CI run at commit a1c2533, on
+These times are printed in the post logs of the wake runs of the CI run at commit 7ab0e1d, on
 the extracted layout.
 
 The boost's delay capacitor is emptied within a few nanoseconds whenever en is low, so a
 power-down of any length is followed by a full boost. After 30 ns of power-down the output is
-within 1 dB 116.8 ns after en rises again (row rewake_short, ss_cold), and when en falls 40 ns
-into a wake-up and rises 20 ns later it is within 1 dB 123.9 ns after the last rising edge (row
-rewake_edge, ss_hot), in the same CI run.
+within 1 dB 126.9 ns after en rises again (row rewake_short, ss_cold), and when en falls 40 ns
+into a wake-up and rises 20 ns later it is within 1 dB 133.7 ns after the last rising edge (row
+rewake_edge, ss_cold), in the same CI run.
 
 .. figure:: img/lna_wake.png
    :width: 100%
@@ -483,13 +487,13 @@ undamped 2 pF MIMs sit at the vdd pins of the stage loads, and fourteen 7.4 pF M
 with 200 ohm of rppd in series (about 103 pF and 14 ohm in all), surround the bias block.
 
 The supply gain is the voltage from rf_out to die vss over the board-side ripple. It rises
-with frequency and is greatest at 1 GHz, -31.8 dB or lower at every corner, against a limit
+with frequency and is greatest at 1 GHz, -31.4 dB or lower at every corner, against a limit
 of -15 dB. The mixer's input port must be referred to die vss. The benches take it across the
 mixer model from rf_out to die vss, and the figure does not hold for a mixer referred to
 board ground, where the paddle's return adds to the signal path.
 
-The die rail stands 0.29 to 0.48 dB above the board-side ripple at its peak (the CI run at
-commit a1c2533). A series-RC
+The die rail stands 0.34 to 0.59 dB above the board-side ripple at its peak (the CI run at
+commit 7ab0e1d). A series-RC
 shunt behind an inductance lifts the rail a little below sqrt(2) f0 whatever its damping, so
 the project's 0 dB row die_vdd_peak is out of reach and stays unmet.
 
@@ -552,8 +556,9 @@ Layout
 
 lna_core measures 323.89 by 497.60 um (1.61e5 um2). `make layout` builds it into
 build/gds/lna_core.gds, with its LEF build/gds/lna_core.lef, from the gdstk scripts in
-tools/layout/. `signoff run signoff/lna_core.toml` finds it clean in the kit's DRC deck, in
-LVS and in the LEF check; that check does not run the density and antenna rules.
+tools/layout/. In the clean-clone CI run at commit 7ab0e1d, `signoff run
+signoff/lna_core.toml` finds it clean in the kit's DRC deck, in LVS (142 devices and 12
+ports) and in the LEF check. That DRC run leaves out the density and antenna rules.
 
 Pins are labelled at the core's edge on the layers below. Positions run along the named edge
 from the lower left corner of the core, and match the labels of build/gds/lna_core.gds and the
@@ -649,7 +654,7 @@ the mixer-port voltage over the board-side ripple (100 kHz to 12.5 GHz). The mod
 enabled amplifier only, with no wake-up and no large signal.
 
 Its agreement with the same netlist on transistors, extracted layout, from the
-`signoff run signoff/lna.toml` of the clean-clone CI run at commit a1c2533 (the model bench's
+`signoff run signoff/lna.toml` of the clean-clone CI run at commit 7ab0e1d (the model bench's
 own log at each corner):
 
 .. list-table::
@@ -659,24 +664,24 @@ own log at each corner):
      - Greatest difference over the five corners
      - Limit
    * - S21 at 7.25 GHz (model_s21)
-     - 0.047 dB (ss_hot)
+     - 0.079 dB (ff_cold)
      - at most 1.0 dB
    * - S21 over 6.0 to 8.5 GHz (model_s21_aim, stretch)
-     - 0.096 dB (ff_cold)
+     - 0.118 dB (ff_cold)
      - aim 0.3 dB
    * - noise figure over 6.0 to 8.5 GHz (model_nf_aim, stretch)
-     - 0.011 dB (ff_hot)
+     - 0.018 dB (ff_hot)
      - aim 0.3 dB
    * - S11 over 6.0 to 8.5 GHz
-     - 4.00 dB (ff_cold)
+     - 0.65 dB (ff_hot)
      -
    * - supply gain, greatest over 1 MHz to 1 GHz
      - 0.17 dB (ff_cold)
      -
 
 The S11 difference is taken point by point in dB over the band. At the worst point of the
-band, which the rows judge, the model's S11 lies within 0.13 dB of the transistors' at every
-corner (-10.80 against -10.82 dB at ss_cold).
+band, which the rows judge, the model's S11 lies within 0.10 dB of the transistors' at every
+corner (-11.22 against -11.25 dB at ss_cold).
 
 Pulse trains
 ------------
@@ -690,28 +695,29 @@ Over the five corners the ripple at the mixer port stayed at 1.44 mV peak or les
 settled burst read 0.16 to 0.24 dB under S21 at 7.25 GHz because its spectrum spans the band.
 At ss_cold and ss_hot the bursts that start within the wake time (114 and 110 ns against the
 record's own tail, from wake records that were still integrated with gear) lose up to
-2.2 dB on their first pulses. The baseband must hold its first
-pulse 115 ns or more after en rises to avoid that loss at every corner. doc/design_notes.rst
-gives the table per corner.
+2.2 dB on their first pulses. The wake row of the present core reaches 125.9 ns (ss_cold), so
+the baseband must hold its first pulse 126 ns or more after en rises to avoid that loss at
+every corner. doc/design_notes.rst gives the table per corner.
 
 Linearity
 ---------
 
 The stretch row iip3 (at least -10 dBm at tt) is not met. The two-tone intercept at 7.2 and
-7.3 GHz, from tones of -50 and -45 dBm, is -18.8 dBm at rf_out and -10.4 dBm at node b (the
-iip3 run of the clean-clone CI at commit a1c2533, extracted layout). The output follower sets
+7.3 GHz, from tones of -50 and -45 dBm, is -17.3 dBm at rf_out and -7.4 dBm at node b (the
+iip3 run of the clean-clone CI at commit 7ab0e1d, extracted layout). The output follower sets
 it: its 2.5 mA into 50 ohm allows about 125 mV of peak swing, so the output intercept is near
-0 dBm and the input intercept is that less the gain of about 19 dB. Raising it to -10 dBm at
+0 dBm and the input intercept is that less the gain of about 18 dB. Raising it to -10 dBm at
 full gain would take about five times the follower's current, far past the 18 mW power limit.
-A gain step ahead of the buffer would raise the intercept by the gain removed. About 9 dB of
-it would bring IIP3 near -10 dBm, where node b's own intercept then sets it, and would leave
-S21 near its 10 dB limit with a higher noise figure, which no bench here covers.
+A gain step ahead of the buffer would raise the intercept by the gain removed. About 7 dB of
+it would bring the follower's share near -10 dBm, where node b's own intercept of -7.4 dBm
+begins to limit it. The least S21 over the band would then fall below its 10 dB limit at every
+corner, and the noise figure would rise, which no bench here covers.
 
 Open rows
 ---------
 
 signoff/pending lists every row that is not met, with its reason. The figures are from the
-clean-clone CI run at commit a1c2533, on the extracted layout unless named.
+clean-clone CI run at commit 7ab0e1d, on the extracted layout unless named.
 
 .. list-table::
    :header-rows: 1
@@ -720,25 +726,29 @@ clean-clone CI run at commit a1c2533, on the extracted layout unless named.
      - Best figure
      - Limit or aim
    * - die_vdd_peak (own row, out of reach after three recorded attempts)
-     - 0.29 to 0.48 dB
+     - 0.34 to 0.59 dB
      - at most 0 dB
    * - iip3 (stretch)
-     - -18.8 dBm at tt
+     - -17.3 dBm at tt
      - at least -10 dBm
    * - nf_aim (stretch, the design review's aim)
-     - NF 4.54 dB (ss_hot)
+     - NF 4.64 dB (ss_hot)
      - 4.4 dB
    * - mismatch_power_spread (stretch)
-     - sigma(P)/P of 1.73% over 20 samples at tt
+     - sigma(P)/P of 2.12% over 20 samples at tt
      - 1.5%
+   * - mismatch_s21_spread (stretch)
+     - sigma of S21 at 7.25 GHz of 0.36 dB over 20 samples at tt
+     - 0.3 dB
    * - bias_headroom at four crossings (own row, three attempts recorded)
-     - 64 to 83 mV, schematic bias block
+     - 64 to 83 mV, schematic bias block, `make crossings` with M3 at 3.0 mA
      - at least 100 mV
 
-The stretch rows s11_aim (-10.82 dB against -10 dB) and mismatch_s21_spread (a sigma of
-0.29 dB against 0.3 dB) are met. The planted fault startup_pullup_on_en, a start-up slip drawn
-in the schematic alone, can no longer be caught on the extracted core and stays listed as a
-miss. The crossings of the ranges, run by `make crossings` on the extracted core with the bias
-decks on the schematic, meet every locked row, and the sense loop keeps 64 degrees or more
-there, but the own row bias_headroom misses at four of them. The clean-clone CI runs take
-longer than the specification's 30-minute aim (row ci_time, signoff/pending).
+The stretch row s11_aim (-11.25 dB against -10 dB) is met. The planted fault
+startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught on
+the extracted core and stays listed as a miss. The crossings of the ranges, run by `make
+crossings` on the extracted core with the bias decks on the schematic, met every locked row,
+and the sense loop kept 64 degrees or more there, but the own row bias_headroom missed at four
+of them. That run had M3 at 3.0 mA and Magic's netlist of one device a finger, and it was not
+repeated for the present circuits. The clean-clone CI run at commit 7ab0e1d took 539 s, within
+the specification's 30-minute aim (row ci_time).

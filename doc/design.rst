@@ -17,10 +17,11 @@ bonded). Figures come from `signoff sim signoff/lna.toml BENCH --corner CORNER` 
 benches in benches/ unless they are named as hand estimates. The benches that instantiate lna
 simulate the extracted core, whose wiring is extracted as capacitance only, and the fixture's
 pad, ESD pair and enable buffer. The noise_terms, bias, sense_loop and bias_offset benches
-hold the blocks one by one and stay on the schematic. On the extracted core the
-`signoff run signoff/lna.toml` of the clean-clone CI run at commit a1c2533 gives 16.74 mW at
-tt, 17.67 mW at mean plus three sigma over 20 samples, and 0.85 uA in power-down at ff,
-1.32 V and 85 C. The README gives every row from that run.
+hold the blocks one by one and stay on the schematic. The extracted core is simulated from
+its joined netlist (Layout, Joined netlist). On it the `signoff run signoff/lna.toml` of the
+clean-clone CI run at commit 7ab0e1d gives 15.93 mW at tt, 17.11 mW at mean plus three sigma
+over 20 samples, and 0.84 uA in power-down at ff, 1.32 V and 85 C. The README gives every row
+from that run.
 
 Input as bonded (with its contributor table at ss_hot), Bias and Layout come from the present
 circuits and layout. The figures in Power-down leakage and Budgets as built come from
@@ -28,9 +29,10 @@ runs on the schematic with the wire-load estimates that the drawn core has repla
 headroom table from the circuits of commit 9a38cfc, whose bias sizes are unchanged. The
 S-parameter, noise and model tables of Noise contributors and Model come from the core as
 drawn at commit 50dadb6, with the old input network and without the ESD pair, and are kept
-as the record of that core. Between that core and the present one the worst S21 over the
-corners moved from 15.49 to 14.75 dB, the worst noise figure from 4.68 to 4.54 dB and the
-worst S11 from -8.99 to -10.82 dB (README, from the CI run).
+as the record of that core. Between that core and the present one, whose M3 also runs at
+2.2 mA in place of 3.0 mA, the worst S21 over the corners moved from 15.49 to 13.31 dB, the
+worst noise figure from 4.68 to 4.64 dB and the worst S11 from -8.99 to -11.25 dB (README,
+from the CI run).
 
 Hierarchy
 ---------
@@ -806,8 +808,9 @@ Two undamped 2 pF MIMs (xdec1 and xdec2 in lna_core) sit at the vdd taps of the 
 loads, under the vdd pins where L_d1 and L_d2 meet the core. The decap cell holds fourteen
 7.4 pF MIM units, each with 200 ohm of rppd in series, about 14 ohm and 103 pF in all, or about 4.4 times the Z0 of the
 1.1 nH of bond wire and paddle against that capacitance. The psr bench gives the die rail
-(vdd to die vss) 0.29 to 0.48 dB over the board-side ripple at its peak over the corners on
-the extracted core (the clean-clone CI run at commit a1c2533), and 0.19 to 0.33 dB on the
+(vdd to die vss) 0.34 to 0.59 dB over the board-side ripple at its peak over the corners on
+the extracted core (the clean-clone CI run at commit 7ab0e1d, 0.29 to 0.48 dB with M3 at
+3.0 mA), and 0.19 to 0.33 dB on the
 schematic of the core before the local load MIMs (row die_vdd_peak,
 `signoff sim signoff/lna.toml psr --samples 0`). A series-RC shunt behind an inductance always lifts the rail a little
 below sqrt(2) f0, by about 10 log(1 + Z0^2/R^2), so the project's 0 dB row is out of reach
@@ -1472,7 +1475,7 @@ Checks
    * - rebuilt
      - benches/wires.inc equals the one just built
    * - s21
-     - 14.75 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
+     - 13.31 dB least over 6.0 to 8.5 GHz (ss_hot), limit at least 10 dB, on the extracted core
        at the five corners, without mismatch
    * - core_area
      - 1.61e5 um2, limit at most 2.0e5 um2
@@ -1631,8 +1634,8 @@ where S11 is worst, the model reads 0.22 to 0.48 dB lower (better) than the tran
 its S11 row carries that much less margin than it shows. The model's own rows
 (model_s21_min, model_s11 and model_nf) hold the specification's limits on its figures.
 
-With L_pad, the ESD pair, L_in of 1.2 nH and the compact floorplan, the model bench of the
-clean-clone CI run at commit a1c2533 (extracted layout) gives:
+With L_pad, the ESD pair, L_in of 1.2 nH, the compact floorplan and M3 at 2.2 mA, the model
+bench of the clean-clone CI run at commit 7ab0e1d (joined extracted netlist) gives:
 
 .. list-table::
    :header-rows: 1
@@ -1644,38 +1647,43 @@ clean-clone CI run at commit a1c2533 (extracted layout) gives:
      - NF error over the band (dB)
      - Supply gain error (dB)
    * - tt
-     - 0.018
-     - 0.054
-     - 3.97
-     - 0.006
+     - 0.042
+     - 0.068
+     - 0.62
+     - 0.015
      - 0.15
    * - ss_cold
-     - 0.015
-     - 0.018
-     - 1.76
-     - 0.005
+     - 0.024
+     - 0.037
+     - 0.55
+     - 0.01
      - 0.14
    * - ss_hot
-     - 0.047
-     - 0.047
-     - 0.74
-     - 0.009
+     - 0.004
+     - 0.014
+     - 0.38
+     - 0.016
      - 0.13
    * - ff_cold
-     - 0.022
-     - 0.096
-     - 4.00
-     - 0.007
+     - 0.079
+     - 0.118
+     - 0.56
+     - 0.012
      - 0.17
    * - ff_hot
-     - 0.022
-     - 0.078
-     - 1.59
-     - 0.011
+     - 0.057
+     - 0.095
+     - 0.65
+     - 0.018
      - 0.15
 
+The model's self-admittances carry about 0.1 to 2% of rounding, because its deck drives each
+port through 1 F, so its S11 and S21 move by up to 0.13 dB between two netlists of the same
+circuit (doc/design_notes.rst, Joined fingers). The S11 errors above are 0.4 to 0.7 dB, where
+the same bench read 0.7 to 4.0 dB on Magic's netlist at commit a1c2533.
+
 The S11 error over the band is again largest where S11 is deep. At the band's worst point,
-which the rows judge, the model's S11 lies within 0.13 dB of the transistors' at every corner
-(-10.80 against -10.82 dB at ss_cold). The planted fault l_in_decimal_slip (L_in written as
+which the rows judge, the model's S11 lies within 0.10 dB of the transistors' at every corner
+(-11.22 against -11.25 dB at ss_cold). The planted fault l_in_decimal_slip (L_in written as
 12 nH for 1.2 nH) fails model_s11 at every corner: the faults check of the same CI run reads
--5.28 to -4.90 dB on the extracted core.
+-5.47 to -5.06 dB on the extracted core.

@@ -8,7 +8,9 @@ to R8 come from simulations of the first landed circuit, with probe copies of it
 Runs named as `BENCH at CORNER` are `signoff sim signoff/lna.toml BENCH --corner CORNER` on
 the schematic. Cases R9 to R14 come from simulations of the drawn core of commit fd93b53 under
 the conditions of the bonded part, and case P4 from a reading of the plan for it; their fixes
-are covered by runs on the present extracted core unless the row names the schematic.
+are covered by runs on the present extracted core unless the row names the schematic. Case D2
+comes from a reading of the plan for the simulation cost, and its figures from runs on the
+joined netlist.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +228,18 @@ are covered by runs on the present extracted core unless the row names the schem
        to the bias block at every corner.
      - bias_offset (row replica_offset) and the offset table in doc/design.rst (Layout,
        Replica ground offsets).
+   * - D2
+     - tt, 20 samples: the kit draws each instance's length and width offsets once, whatever
+       its m, so a netlist with identical fingers joined takes far fewer length draws than
+       Magic's, which has one device a finger. On the joined netlist of commit 9fba0c3
+       sigma(P)/P was 2.70% against 1.73%, and mismatch_power 18.16 mW (mean 16.79 mW)
+       against 18 mW.
+     - high
+     - The joined netlist is adopted after every row at the five corners agreed with Magic's
+       within tolerances written before the runs (doc/design_notes.rst, Joined fingers). One
+       length draw an instance is taken as the kit's intent. tools/mismatch_terms.py found the
+       current setters that carry the spread (doc/design.rst, Power over mismatch). M3 runs at
+       2.2 mA (11 vb3 mirror units in place of 15), which lowers the power at tt to 15.93 mW
+       and mismatch_power to 17.11 mW.
+     - power bench at tt with 20 samples on the joined netlist (row mismatch_power), in every
+       `signoff run signoff/lna.toml`.

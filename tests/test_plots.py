@@ -76,6 +76,14 @@ def test_schematic_run_is_refused(tmp_path):
         plots.plot_sparameters(run, tmp_path / "img")
 
 
+def test_joined_netlist_is_taken(tmp_path):
+    run = sp_run(tmp_path, plots.CORNERS)
+    cells = run / "spec" / "sp" / "tt" / "cells.spice"
+    cells.write_text(cells.read_text().replace("extracted by Magic", "extracted by the project"))
+    plots.plot_sparameters(run, tmp_path / "img")
+    assert (tmp_path / "img" / "lna_sparameters.png").is_file()
+
+
 def test_failed_run_log_is_refused(tmp_path):
     run = sp_run(tmp_path, plots.CORNERS)
     log = run / "spec" / "sp" / "ss_cold" / "run.log"

@@ -24,7 +24,8 @@ _spec.loader.exec_module(post)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLORS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")))
-EXTRACTED = "* lna_core, extracted by Magic"
+# magic's own netlist, or the joined one that signoff/lna.toml names
+EXTRACTED = ("* lna_core, extracted by Magic", "* lna_core, extracted by the project")
 
 COMMANDS = {
     "corners": "signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0",
@@ -50,7 +51,7 @@ def bench_data(run, bench, where, name, columns):
         raise InputError(f"{folder}: no such folder ({bench} at {where} was not run)")
 
     # a schematic run would be mislabelled in every caption
-    if EXTRACTED not in read_lines(folder / "cells.spice"):
+    if not set(EXTRACTED) & set(read_lines(folder / "cells.spice")):
         raise InputError(f"{folder / 'cells.spice'}: lna_core is not the extracted layout")
 
     # make goes past a run that misses a row, so each log is judged here

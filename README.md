@@ -45,54 +45,56 @@ and return wire's resistance for the rows that add them.
 The figures below are simulated on the capacitance-only extraction of the drawn lna_core, with
 the inductor models and the test fixture of benches/fixture.sp (bond wire, paddle, pad with
 the kit's ESD pair, and the kit's enable buffer extracted from its own layout), at the corners
-of signoff/lna.limits.toml, unless the row says schematic. Every figure comes from the
-`signoff run signoff/lna.toml` of a clean-clone `.ci/run` at commit a1c2533. Mismatch rows use
-20 fixed-seed samples at tt. The bias rows come from decks that hold the schematic blocks
+of signoff/lna.limits.toml, unless the row says schematic. The core is simulated from its
+joined netlist, Magic's extraction with identical fingers joined into one instance (the same
+circuit). Every figure comes from the `signoff run signoff/lna.toml` of a clean-clone `.ci/run`
+at commit 7ab0e1d. Mismatch rows use 20 fixed-seed samples at tt, with the kit's length draw
+once an instance. The bias rows come from decks that hold the schematic blocks
 alone. `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and the LEF check, with
-S21 of 14.75 dB or more on the core alone and an area of 1.61e5 um2.
+S21 of 13.31 dB or more on the core alone and an area of 1.61e5 um2.
 
 | Row | Figure | Limit | Worst | At | Bench | State |
 |---|---|---|---|---|---|---|
-| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 14.75 dB | ss_hot | sp | met |
-| nf | noise figure, greatest over the band | <= 5.0 dB | 4.54 dB | ss_hot | noise | met |
-| s11 | S11, greatest over the band | <= -8 dB | -10.82 dB | ss_cold | sp | met |
-| supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.8 dB | ss_hot | psr | met |
-| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 115.8 ns | ss_cold | wake | met |
-| pd_current | power-down current at 85 C | <= 2 uA | 0.85 uA | ff_cold, 1.32 V | pd | met |
-| power | power at tt, enabled, no signal | <= 18 mW | 16.74 mW | tt | power | met |
-| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 19.22 dB | tt | wake | met |
-| function | the same at every corner | >= 10 dB | 17.49 dB | ss_hot | wake | met |
-| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.221 | ss_hot | sp | met |
-| loop_margin | phase margin of the input loop, input open | >= 45 deg | 86.6 deg | ff_cold | loop | met |
+| s21 | S21, least over 6.0 to 8.5 GHz | >= 10 dB | 13.31 dB | ss_hot | sp | met |
+| nf | noise figure, greatest over the band | <= 5.0 dB | 4.64 dB | ss_hot | noise | met |
+| s11 | S11, greatest over the band | <= -8 dB | -11.25 dB | ss_cold | sp | met |
+| supply_gain | board-side supply to the mixer port (die vss), 1 MHz to 1 GHz | <= -15 dB | -31.4 dB | ss_hot | psr | met |
+| wake | en from full power-down to within 1 dB of the settled tone | <= 200 ns | 125.9 ns | ss_cold | wake | met |
+| pd_current | power-down current at 85 C | <= 2 uA | 0.84 uA | ff_cold, 1.32 V | pd | met |
+| power | power at tt, enabled, no signal | <= 18 mW | 15.93 mW | tt | power | met |
+| function_tt | transient gain of a -40 dBm tone at 7.25 GHz, tt | >= 10 dB | 17.69 dB | tt | wake | met |
+| function | the same at every corner | >= 10 dB | 15.97 dB | ss_hot | wake | met |
+| stability | Edwards-Sinsky mu, 1 to 30 GHz | >= 1 | 1.222 | ss_hot | sp | met |
+| loop_margin | phase margin of the input loop, input open | >= 45 deg | 99.5 deg | ff_cold | loop | met |
 | startup | reference after ramp or enable edge over nodeset point | 0.95 to 1.05 | 1.000 | every corner | startup | met |
-| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 18.56 dB | tt | sp | met |
-| mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.67 mW | tt | power | met |
-| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.05 dB | ss_hot | model | met |
-| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.20 dB | ss_cold | wake | met |
-| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 116.8 ns | ss_cold | rewake_short | met |
-| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 123.9 ns | ss_hot | rewake_edge | met |
-| s11_pad (own row) | S11 with 50 fF more at the pad | <= -8 dB | -10.15 dB | ss_cold | sp | met |
-| wired_s21 (own row) | S21 with each core port through its drawn wire's resistance | >= 10 dB | 13.96 dB | ss_hot | wired_sp | met |
-| wired_s11 (own row) | S11 with the same wires | <= -8 dB | -10.95 dB | ss_cold | wired_sp | met |
-| wired_nf (own row) | noise figure with the same wires | <= 5.0 dB | 4.67 dB | ss_hot | wired_noise | met |
+| mismatch_s21 | S21 at 7.25 GHz, mean less 3 sigma | >= 10 dB | 16.79 dB | tt | sp | met |
+| mismatch_power | power, mean plus 3 sigma | <= 18 mW | 17.11 mW | tt | power | met |
+| model_s21 | model against transistors, S21 at 7.25 GHz | <= 1.0 dB | 0.08 dB | ff_cold | model | met |
+| wake_tail (own row) | last 30 ns of the wake record against the .ac reference | <= 0.5 dB | 0.18 dB | ss_cold | wake | met |
+| rewake_short (own row) | en low for 30 ns, then high, to within 1 dB | <= 200 ns | 126.9 ns | ss_cold | rewake_short | met |
+| rewake_edge (own row) | en falls 40 ns into a wake-up and rises 20 ns later, to within 1 dB | <= 200 ns | 133.7 ns | ss_cold | rewake_edge | met |
+| s11_pad (own row) | S11 with 50 fF more at the pad | <= -8 dB | -10.57 dB | ss_cold | sp | met |
+| wired_s21 (own row) | S21 with each core port through its drawn wire's resistance | >= 10 dB | 12.55 dB | ss_hot | wired_sp | met |
+| wired_s11 (own row) | S11 with the same wires | <= -8 dB | -11.31 dB | ss_cold | wired_sp | met |
+| wired_nf (own row) | noise figure with the same wires | <= 5.0 dB | 4.78 dB | ss_hot | wired_noise | met |
 | bias_headroom (own row) | least V_DS - V_DSsat of the saturated devices, schematic | >= 100 mV | 102.7 mV | ff_hot | bias | met |
 | bias_iref (own row) | reference current, schematic | 40 to 60 uA | 46.2 uA | ss_cold | bias | met |
 | m1_replica (own row) | M1's current over 19 times its replica's, less one, schematic | -5 to 5 % | 2.08 % | ss_hot | bias | met |
-| sense_margin (own row) | phase margin of the vb1 sense loop, schematic | >= 45 deg | 60.7 deg | ff_cold | sense_loop | met |
-| replica_offset (own row) | current error from the drawn ground offsets between replicas and devices, schematic | <= 1 % | 0.20 % | ss_cold | bias_offset | met |
-| die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.48 dB | ss_hot | psr | out of reach, three attempts recorded |
-| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -18.8 dBm | tt | iip3 | unmet, gates nothing |
-| nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.74 dB | tt | noise | met |
-| model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 14.79 dB | ss_hot | model | met |
-| model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -10.80 dB | ss_cold | model | met |
-| model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.55 dB | ss_hot | model | met |
-| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.096 dB | ff_cold | model | met |
-| model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.011 dB | ff_hot | model | met |
-| s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -10.82 dB | ss_cold | sp | met |
-| nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.54 dB | ss_hot | noise | unmet, gates nothing |
-| mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.29 dB | tt | sp | met |
-| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.017 | tt | power | unmet, gates nothing |
-| core_area (own row, lna_core.toml) | area of the drawn core | <= 2.0e5 um2 | 1.61e5 um2 | | lvs | met |
+| sense_margin (own row) | phase margin of the vb1 sense loop, schematic | >= 45 deg | 60.8 deg | ff_cold | sense_loop | met |
+| replica_offset (own row) | current error from the drawn ground offsets between replicas and devices, schematic | <= 1 % | 0.22 % | ss_cold | bias_offset | met |
+| die_vdd_peak (own row) | die rail over the board-side ripple, 1 MHz to 1 GHz | <= 0 dB | 0.59 dB | ss_hot | psr | out of reach, three attempts recorded |
+| iip3 (stretch) | two-tone IIP3 at 7.2 and 7.3 GHz | >= -10 dBm | -17.3 dBm | tt | iip3 | unmet, gates nothing |
+| nf_stretch (stretch) | noise figure at tt | <= 4.0 dB | 3.81 dB | tt | noise | met |
+| model_s21_min (own row) | the model's S21, least over the band | >= 10 dB | 13.29 dB | ss_hot | model | met |
+| model_s11 (own row) | the model's S11, greatest over the band | <= -8 dB | -11.22 dB | ss_cold | model | met |
+| model_nf (own row) | the model's noise figure, greatest over the band | <= 5.0 dB | 4.66 dB | ss_hot | model | met |
+| model_s21_aim (stretch) | model against transistors, S21 over the band | <= 0.3 dB | 0.118 dB | ff_cold | model | met |
+| model_nf_aim (stretch) | model against transistors, NF over the band | <= 0.3 dB | 0.018 dB | ff_hot | model | met |
+| s11_aim (stretch) | S11, greatest over the band | <= -10 dB | -11.25 dB | ss_cold | sp | met |
+| nf_aim (stretch) | noise figure, greatest over the band | <= 4.4 dB | 4.64 dB | ss_hot | noise | unmet, gates nothing |
+| mismatch_s21_spread (stretch) | sigma of S21 at 7.25 GHz | <= 0.3 dB | 0.36 dB | tt | sp | unmet, gates nothing |
+| mismatch_power_spread (stretch) | sigma over mean of the power | <= 0.015 | 0.021 | tt | power | unmet, gates nothing |
+| core_area (own row, lna_core.toml) | area of the drawn core | <= 2.0e5 um2 | 1.61e5 um2 |  | lvs | met |
 
 ## Use
 
@@ -100,8 +102,8 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, builds the gm/ID tables and the layout of lna_core, and runs every bench at the typical corner on the extracted core (the main job) |
-| `make test` | installs the Python packages and runs the tests of the measurement code, the model, the pulse trains, the plots and the sizing script |
+| `make typical` | installs the Python packages, builds the gm/ID tables, the layout of lna_core and its joined netlist, and runs every bench at the typical corner on the extracted core (the main job) |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model, the pulse trains, the plots, the sizing script and the netlist and mismatch tools |
 
 `make typical` runs every bench even where one misses a row, then names the benches whose
 `signoff sim` exited non-zero and exits non-zero itself. It does so today for psr, whose
@@ -119,6 +121,15 @@ shortest benches once at the crossings of the supply, temperature and process ra
 and `make plots` runs the datasheet's benches and draws its figures into doc/img/ with
 tools/plots.py. Their results are in doc/design_notes.rst and doc/datasheet.rst.
 `klayout -zz -r tools/layout/render.py` redraws doc/img/lna_core_layout.png from the built GDS.
+
+`make joined` extracts lna_core with Magic (through `signoff extract signoff/lna_core.toml`)
+and writes build/joined/lna_core.spice with tools/join_fingers.py, which joins each class of
+identical fingers into one instance with m. signoff/lna.toml simulates that netlist, which
+signoff holds to the schematic and to Magic's capacitance, and `-D netlist=PATH` runs a bench
+on another. It is the same circuit as Magic's one device a finger in about a fifth of the
+transient time (doc/design_notes.rst, Joined fingers). `python3 tools/mismatch_terms.py RUN
+--spice-init DIR --out DIR` takes a finished run folder of the power bench and gives each
+instance's share of the power's spread over mismatch.
 
 The model (model/, doc/design.rst) runs as the command bench model:
 `signoff sim signoff/lna.toml model --corner tt` fits it to the extracted core and prints its
@@ -145,6 +156,8 @@ S21, S11, NF and supply gain beside the transistors'. The datasheet is doc/datas
 | measure/ | the measurement library used by post.py (envelope, settling, IIP3, loop gain, S-parameters, noise figure) |
 | model/ | the Python model: its decks and bench, the nodal two-port network, and the pulse trains |
 | tools/plots.py | the datasheet's figures, from the runs of `make plots` |
+| tools/join_fingers.py | the joined netlist of lna_core from Magic's (`make joined`) |
+| tools/mismatch_terms.py | each MOS instance's term in the power's spread over mismatch |
 | tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
 | tools/layout/ | one gdstk script a block, lna_core.py that assembles the core, kit.py (PCells, taps, vias, fingered MOS) and render.py |
 | signoff/ | lna.toml (benches, cells, faults), the locked lna.limits.toml, lna_core.toml (DRC, LVS, extraction, layout fault), crossings/, attempts/ (the recorded attempts at rows still missed) and pending |
