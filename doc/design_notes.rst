@@ -599,3 +599,13 @@ The mismatch rows differ by design (design review D2). Over the same 20 samples:
 The runs under build/equivalence/NAME/spec took 220 core-minutes on Magic's netlist and 39 on
 the joined one, 119 to 132 s for a wake record against 519 to 745 s, and 37.8 against
 7.0 minutes of wall time on 7 workers. The joined netlist was adopted.
+
+CI time on the joined netlist
+-----------------------------
+
+A clean clone with an empty HOME ran .ci/run green in 539 s (9.0 minutes) on 8 cores at commit
+7ab0e1d, with 43 core-minutes in the runs under build/signoff/lna/spec, and in 1750 s
+(29.2 minutes) restricted to two cores (`taskset -c 0,1 bash .ci/run`) at commit a992482,
+which changes documents, plots and tools/plots.py only, with 49 core-minutes there. The
+budgets are 20 minutes, 100 core-minutes and 90 minutes. The same circuits on Magic's netlist
+took 220 core-minutes in the equivalence runs above.
