@@ -750,5 +750,5 @@ the extracted core and stays listed as a miss. The crossings of the ranges, run 
 crossings` on the extracted core with the bias decks on the schematic, met every locked row,
 and the sense loop kept 64 degrees or more there, but the own row bias_headroom missed at four
 of them. That run had M3 at 3.0 mA and Magic's netlist of one device a finger, and it was not
-repeated for the present circuits. The clean-clone CI run at commit 7ab0e1d took 539 s, within
-the specification's 30-minute aim (row ci_time).
+repeated for the present circuits. The clean-clone CI run at commit 7ab0e1d took 539 s on 8 cores,
+within the specification's 30-minute aim, and 1750 s on two cores at commit a992482.
