@@ -749,6 +749,6 @@ startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longe
 the extracted core and stays listed as a miss. The crossings of the ranges, run by `make
 crossings` on the extracted core with the bias decks on the schematic, met every locked row,
 and the sense loop kept 64 degrees or more there, but the own row bias_headroom missed at four
-of them. That run had M3 at 3.0 mA and Magic's netlist of one device a finger, and it was not
-repeated for the present circuits. The clean-clone CI run at commit 7ab0e1d took 539 s on 8 cores,
+of them. That run had M3 at 3.0 mA and Magic's netlist of one device a finger. Only its bias
+deck was repeated for the present circuits, with the same four headroom figures (64 to 83 mV). The clean-clone CI run at commit 7ab0e1d took 539 s on 8 cores,
 within the specification's 30-minute aim, and 1750 s on two cores at commit a992482.

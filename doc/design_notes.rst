@@ -202,7 +202,10 @@ with longer lengths, and wider switches and mirror units. xmp3 and xm1c share xm
 the switch drop, about 188 mV at ff_hot_low where the two need 200 mV, and the steering
 device that splits it follows the PMOS corner while xm1c's need follows the NMOS corner, so
 no size fits every crossing (the best left 71 mV). A sense branch referred to the NMOS side is
-the next step. These cases stay in signoff/pending.
+the next step. These cases stay in signoff/pending. With the vb3 mirror at 11 units (M3 at
+2.2 mA) the bias deck at the seven crossings gives the same four figures, 64, 70, 83 and
+81 mV (`signoff sim signoff/crossings/lna.toml bias --samples 0` at commit de4569f). The other
+benches of `make crossings` were not rerun on the present circuits.
 
 From schematic to extraction
 ----------------------------
