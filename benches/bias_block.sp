@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
 xinput x x a vdd 0 enh vbs gate1 replica1 input_stage
-xgain a pk1 pk2 b vdd 0 enh vb3 gate3 gain_stage
+xgain a pk1 pk2 b vdd 0 enh vb3 gate3 vdd vdd gain_stage
 xbuffer b rf_out vdd 0 enh vbs gatesink buffer
 xinductors x vb1 a pk1 pk2 b rf_out vdd 0 inductors
 rmixer rf_out 0 50
@@ -52,7 +52,7 @@ let input_m1c = abs(@n.xinput.xm1c.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm1c.nsg1
 let input_m2 = abs(@n.xinput.xm2.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm2.nsg13_lv_nmos[vdss])
 let input_m2s = abs(@n.xinput.xm2s.nsg13_lv_nmos[vds]) - abs(@n.xinput.xm2s.nsg13_lv_nmos[vdss])
 let gain_m3 = abs(@n.xgain.xm3_1.nsg13_lv_nmos[vds]) - abs(@n.xgain.xm3_1.nsg13_lv_nmos[vdss])
-let gain_m4 = abs(@n.xgain.xm4.nsg13_lv_nmos[vds]) - abs(@n.xgain.xm4.nsg13_lv_nmos[vdss])
+let gain_m4 = abs(@n.xgain.xm4a.nsg13_lv_nmos[vds]) - abs(@n.xgain.xm4a.nsg13_lv_nmos[vdss])
 let buffer_m5 = abs(@n.xbuffer.xm5.nsg13_lv_nmos[vds]) - abs(@n.xbuffer.xm5.nsg13_lv_nmos[vdss])
 let buffer_m6 = abs(@n.xbuffer.xm6.nsg13_lv_nmos[vds]) - abs(@n.xbuffer.xm6.nsg13_lv_nmos[vdss])
 print bias_mp1 bias_mn1 bias_mp2 bias_mn2 bias_su bias_mp3 > headroom.txt

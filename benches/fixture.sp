@@ -15,3 +15,9 @@ xesd_vdd vdd rf_in vss diodevdd_2kv
 xesd_vss vdd rf_in vss diodevss_2kv
 
 xen_driver en en_pwl vdd vss sg13g2_buf_1
+
+* gain code, 11 for full gain
+xg1_driver g1 g1_pin vdd vss sg13g2_buf_1
+xg0_driver g0 g0_pin vdd vss sg13g2_buf_1
+.param g1 = 1
+.param g0 = 1

@@ -1,10 +1,12 @@
 two-tone intercept at 7.2 and 7.3 ghz, tones of -50 and -45 dbm
 .include ../circuits/lna.sp
 .include fixture.sp
-xdut rf_in rf_out en vdd vss lna
+xdut rf_in rf_out en g1 g0 vdd vss lna
 
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
+vg1 g1_pin 0 {g1*vdd}
+vg0 g0_pin 0 {g0*vdd}
 
 * emf amplitude of each tone, 2.0 mv for -50 dbm available, 3.5566 mv for -45 dbm
 .param emf=2.0m

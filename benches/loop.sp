@@ -1,10 +1,12 @@
 loop gain of the input stage feedback, input port open
 .include ../circuits/lna.sp
 .include fixture.sp
-xdut rf_in rf_out en vdd vss x fb lna_open
+xdut rf_in rf_out en g1 g0 vdd vss x fb lna_open
 
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
+vg1 g1_pin 0 {g1*vdd}
+vg0 g0_pin 0 {g0*vdd}
 
 * input open, 1 gohm gives the coupling node a dc path
 rsource rf_in 0 1g

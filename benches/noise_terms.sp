@@ -12,7 +12,7 @@ xl_pad rf_in core_in inductor l=0.7n
 xcin core_in x cap_cmim w=42u l=42u
 xcf1 vb1 vss cap_cmim w=63u l=63u
 xinput x x a vdd vss enh vbs gate1 replica1 input_stage
-xgain a pk1 pk2 b vdd vss enh vb3 gate3 gain_stage
+xgain a pk1 pk2 b vdd vss enh vb3 gate3 g1 g0 gain_stage
 xbuffer b rf_out vdd vss enh vbs gatesink buffer
 xbias vdd vss en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
 xdec1 vdd vss cap_cmim w=36u l=36u
@@ -22,6 +22,8 @@ xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
 
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
+vg1 g1_pin 0 {g1*vdd}
+vg0 g0_pin 0 {g0*vdd}
 
 * source and mixer input are noiseless, so every term is the amplifier's own
 vsource source 0 dc 0 ac 1

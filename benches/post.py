@@ -74,7 +74,7 @@ NOISE_GROUPS = (
     ("lpad", r"\.xl_pad\.r1$", "L_pad loss"),
     ("esd", r"\.xesd_v", "ESD pair"),
     ("m3", r"\.xgain\.xm3_\d+\.", "M3"),
-    ("m4", r"\.xgain\.xm4\.", "M4"),
+    ("m4", r"\.xgain\.xm4[a-d]x?\.", "M4 and its twins"),
     ("rl2", r"\.xgain\.xrl2\.", "R_L2"),
     ("buffer", r"\.xbuffer\.", "buffer"),
     ("bias", r"\.xbias\.", "bias block"),

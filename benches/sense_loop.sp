@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
 xinput x x a vdd 0 enh vbs replica_gate replica1 input_stage
-xgain a pk1 pk2 b vdd 0 enh vb3 gate3 gain_stage
+xgain a pk1 pk2 b vdd 0 enh vb3 gate3 vdd vdd gain_stage
 xbuffer b rf_out vdd 0 enh vbs gatesink buffer
 xinductors x vb1 a pk1 pk2 b rf_out vdd 0 inductors
 rmixer rf_out 0 50

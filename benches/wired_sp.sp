@@ -2,10 +2,12 @@ s-parameters of the lna in its fixture, with the drawn wires' resistance
 .include ../circuits/lna.sp
 .include fixture.sp
 .include wires.inc
-xdut rf_in rf_out en vdd vss lna_wired
+xdut rf_in rf_out en g1 g0 vdd vss lna_wired
 
 vsupply vdd_board 0 {vdd}
 ven en_pwl 0 {vdd}
+vg1 g1_pin 0 {g1*vdd}
+vg0 g0_pin 0 {g0*vdd}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out vss dc 0 ac 0 portnum 2 z0 50
 

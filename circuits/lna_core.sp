@@ -5,7 +5,7 @@
 .include bias.sp
 .include decap.sp
 
-.subckt lna_core rf_in rf_out en vdd vss x fb vb1 a pk1 pk2 b
+.subckt lna_core rf_in rf_out en g1 g0 vdd vss x fb vb1 a pk1 pk2 b
 
 * rf input coupling
 xcin rf_in x cap_cmim w=42u l=42u ; 2.65 pf, 8 ohm at 7.25 ghz
@@ -14,7 +14,7 @@ xcin rf_in x cap_cmim w=42u l=42u ; 2.65 pf, 8 ohm at 7.25 ghz
 xcf1 vb1 vss cap_cmim w=63u l=63u ; 6.0 pf
 
 xinput x fb a vdd vss enh vbs gate1 replica1 input_stage
-xgain a pk1 pk2 b vdd vss enh vb3 gate3 gain_stage
+xgain a pk1 pk2 b vdd vss enh vb3 gate3 g1 g0 gain_stage
 xbuffer b rf_out vdd vss enh vbs gatesink buffer
 xbias vdd vss en enh vb1 vb3 vbs gate1 replica1 gate3 gatesink bias
 
