@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = sp noise wired_sp wired_noise noise_terms psr wake rewake_short rewake_edge pd power loop startup bias sense_loop bias_offset iip3 model
+BENCHES = sp steps noise wired_sp wired_noise noise_terms psr wake rewake_short rewake_edge code_change pd power loop startup bias sense_loop bias_offset iip3 model
 CROSSINGS = ss_hot_bcs ff_cold_wcs ff_hot_low sf_low sf_high fs_low fs_high
 CROSSING_BENCHES = bias sense_loop sp noise psr loop pd startup
 

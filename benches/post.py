@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import DeadBiasError  # noqa: E402
 from measure import InputError  # noqa: E402
-from measure import bias, intercept, loop, noise, settle, sparam  # noqa: E402
+from measure import bias, gain_steps, intercept, loop, noise, settle, sparam  # noqa: E402
 from measure.ngspice import check_log, read_printed, read_wrdata  # noqa: E402
 from measure.settle import settle_to_percent, time_mean  # noqa: E402
 from measure.report import print_figure  # noqa: E402
@@ -27,9 +27,17 @@ WAKE_HOLD_S = 60e-9
 REWAKE_SHORT_EVENT_S = 35e-9
 REWAKE_EDGE_EVENT_S = 65e-9
 
+# code changes of the code_change record: edge, new code, end of its window (none for the record's end)
+CODE_EDGES = ((5e-9, "00", 65e-9), (65e-9, "10", None))
+CODE_HOLD_S = 10e-9
+
 # two tones each, 5 dB apart and low enough for a 3:1 slope
 TONE_LEVELS_DBM = {"low.dat": -50.0, "high.dat": -45.0}
 TONE_WINDOW_S = (30e-9, 50e-9)
+
+# gain codes from full gain down, each 6 db below the last
+CODES = ("11", "10", "01", "00")
+STEP_DB = 6.0
 
 IDD_DESIGN_A = 13.3e-3
 M1_REPLICA_RATIO = 19.0
@@ -55,6 +63,31 @@ def post_sp(run):
     print_figure("s11_max_db", sparam.band_max_db(f, s11, *BAND))
     print_figure("s21_center_db", sparam.db20(sparam.value_at(f, s21, CENTER_HZ)))
     print_figure("mu_min", float(np.min(sparam.mu(s11, s12, s21, s22))))
+
+
+def post_steps(run):
+    currents = [read_printed(run / f"op_{code}.txt")["idd"] for code in CODES]
+    for code, idd in zip(CODES, currents):
+        if idd < 0.5 * IDD_DESIGN_A:
+            raise DeadBiasError(f"code {code}: enabled supply current {idd * 1e3:.3f} mA is dead")
+    sweeps = [read_wrdata(run / f"sp_{code}.dat") for code in CODES]
+    f = sweeps[0]["frequency"].real
+    if any(not np.array_equal(sweep["frequency"].real, f) for sweep in sweeps[1:]):
+        raise InputError("the codes were swept at different frequencies")
+    gains = [sweep["S_2_1"] for sweep in sweeps]
+
+    centre = [sparam.value_at(f, gain, CENTER_HZ) for gain in gains]
+    centre_steps = gain_steps.steps_db([CENTER_HZ], [[value] for value in centre])[:, 0]
+    delays = [gain_steps.group_delay_s(f, gain, CENTER_HZ) for gain in gains]
+    for code, value, delay, sweep in zip(CODES, centre, delays, sweeps):
+        print(f"code {code}: S21 {sparam.db20(value):.3f} dB at 7.25 GHz, group delay {delay * 1e12:.2f} ps, "
+              f"S11 {sparam.band_max_db(f, sweep['S_1_1'], *BAND):.2f} dB at most")
+    for (high, low), step in zip(zip(CODES, CODES[1:]), centre_steps):
+        print_figure(f"step_{high}_{low}_db", step)
+    print_figure("step_error_db", gain_steps.step_error_db(centre_steps, STEP_DB))
+    print_figure("band_step_error_db", gain_steps.step_error_db(gain_steps.band_steps_db(f, gains, *BAND), STEP_DB))
+    print_figure("delay_change_ps", gain_steps.largest_change(delays) * 1e12)
+    print_figure("supply_change_pct", gain_steps.change_from_first_pct(currents))
 
 
 def post_noise(run):
@@ -180,6 +213,20 @@ def post_rewake_short(run):
 
 def post_rewake_edge(run):
     rewake(run, "edge.dat", REWAKE_EDGE_EVENT_S)
+
+
+def post_code_change(run):
+    alive(run)
+    data = read_wrdata(run / "code_change.dat")
+    t = data["time"]
+    settles = []
+    for event_s, code, end_s in CODE_EDGES:
+        settled = abs(read_wrdata(run / f"ac_{code}.dat")["gain_ac"][0]) * WAKE_EMF_V
+        t_env, amp = settle.tone_envelope(t, data["out"], CENTER_HZ, event_s, t[-1] if end_s is None else end_s)
+        settles.append(settle.settle_time(t_env, amp, settled, event_s, tol_db=1.0, hold=CODE_HOLD_S))
+        print(f"to code {code} at {event_s * 1e9:.0f} ns: within 1 dB of {settled * 1e3:.4f} mV "
+              f"{settles[-1] * 1e9:.2f} ns after the edge")
+    print_figure("settle_ns", max(settles) * 1e9)
 
 
 def post_pd(run):

@@ -26,7 +26,22 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise InputError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    return {name: os.environ[name] for name in names} | {"code": gain_code(os.environ)}
+
+
+def gain_code(environ):
+    """The gain code from the row's g1 and g0, full gain (11) where a row sets neither."""
+    bits = []
+    for pin in ("SIGNOFF_G1", "SIGNOFF_G0"):
+        text = environ.get(pin, "1")
+        try:
+            level = float(text)
+        except ValueError:
+            raise InputError(f"{pin} = {text!r} is not a number") from None
+        if level not in (0.0, 1.0):
+            raise InputError(f"{pin} = {text!r}: a code pin is 0 or 1")
+        bits.append(str(int(level)))
+    return "".join(bits)
 
 
 def ngspice(folder, name, lines):
@@ -100,11 +115,13 @@ def main():
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
 
     # block simulations
-    ngspice(folder, "admittance", decks.admittance_deck(header, netlist))
+    code = env["code"]
+    print(f"gain code {code}")
+    ngspice(folder, "admittance", decks.admittance_deck(header, netlist, code))
     alive(folder, "op.txt")
     f_rf, y_rf = admittances(folder, "rf")
     f_low, y_low = admittances(folder, "low")
-    ngspice(folder, "noise_currents", decks.noise_deck(header, netlist))
+    ngspice(folder, "noise_currents", decks.noise_deck(header, netlist, code))
     f_noise, spectra, cross = noise_currents(folder)
     ngspice(folder, "esd", decks.esd_deck(header))
     esd_rf = esd_admittances(folder, "rf", f_rf)
@@ -119,7 +136,7 @@ def main():
 
     # the same netlist on transistors
     for kind in ("sp", "noise", "psr"):
-        ngspice(folder, f"reference_{kind}", decks.reference_deck(header, netlist, kind))
+        ngspice(folder, f"reference_{kind}", decks.reference_deck(header, netlist, kind, code))
     ref_sp = read_wrdata(folder / "reference_sp.dat")
     ref_noise = read_wrdata(folder / "reference_noise.dat")
     ref_psr = read_wrdata(folder / "reference_psr.dat")

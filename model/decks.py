@@ -32,6 +32,8 @@ NOISE_PORTS = {
 NOISE_PAIRS = (("xfb", "a"), ("xfb", "rf_in"), ("a", "pk1"), ("pk2", "b"), ("b", "rf_out"))
 QUADRATURE_H = 21.952e-12  # omega l = 1 at 7.25 ghz
 
+CODES = ("11", "10", "01", "00")
+
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
@@ -39,12 +41,25 @@ def source(port):
     return "vvdd" if port == "vdd" else f"vport_{port}"
 
 
-def shorted_core(header, netlist):
+def code_bits(code):
+    """Levels of g1 and g0 for a gain code such as "10"."""
+    if code not in CODES:
+        raise InputError(f"gain code {code!r} is not one of {', '.join(CODES)}")
+    return [int(bit) for bit in code]
+
+
+def code_pins(code):
+    """The nets that g1 and g0 are tied to in the shorted core."""
+    return ["vdd" if bit else "0" for bit in code_bits(code)]
+
+
+def shorted_core(header, netlist, code):
     """The core with every port held at ac ground, dc fed as in the amplifier."""
+    g1, g0 = code_pins(code)
     lines = [
         f".include {header}",
         f".include {netlist}",
-        "xcore rf_in rf_out vdd vdd 0 x fb vb1 a pk1 pk2 b lna_core",
+        f"xcore rf_in rf_out vdd {g1} {g0} vdd 0 x fb vb1 a pk1 pk2 b lna_core",
         "",
         "* dc feeds open at every frequency swept, each with its inductor's loss",
     ]
@@ -64,9 +79,9 @@ def operating_point():
     return ["op", "let idd = -i(vvdd)", "print idd v(x) v(a) v(b) > op.txt"]
 
 
-def admittance_deck(header, netlist):
+def admittance_deck(header, netlist, code):
     currents = " ".join(f"i({source(port)})" for port in PORTS)
-    lines = ["port admittances of lna_core", *shorted_core(header, netlist), *CONTROL, *operating_point()]
+    lines = ["port admittances of lna_core", *shorted_core(header, netlist, code), *CONTROL, *operating_point()]
     for port in PORTS:
         lines += [
             f"alter {source(port)} ac = 1",
@@ -88,9 +103,9 @@ def _sum(name, ports, signs=None):
     return [f"h{name} {name} 0 poly({len(ports)}) {sources} 0 {gains}"]
 
 
-def noise_deck(header, netlist):
+def noise_deck(header, netlist, code):
     """Short-circuit noise current of each port, and the sums that give the cross spectra."""
-    lines = ["noise currents of lna_core", *shorted_core(header, netlist), ""]
+    lines = ["noise currents of lna_core", *shorted_core(header, netlist, code), ""]
     outputs = []
     for name, ports in NOISE_PORTS.items():
         lines += _sum(f"noise_{name}", ports)
@@ -118,16 +133,19 @@ def noise_deck(header, netlist):
     return lines + [".endc", ".end"]
 
 
-def reference_deck(header, netlist, kind):
+def reference_deck(header, netlist, kind, code):
     """The amplifier in its fixture on the same netlist, as benches sp, noise and psr hold it."""
+    g1, g0 = code_bits(code)
     lines = [
         f"lna on transistors in its fixture, {kind}",
         f".include {header}",
         f".include {netlist}",
         *project_lines(ROOT / "circuits" / "lna.sp", dropped=("lna_core.sp",)),
         *project_lines(ROOT / "benches" / "fixture.sp", dropped=(ESD_LIBRARY,)),
-        "xdut rf_in rf_out en vdd vss lna",
+        "xdut rf_in rf_out en g1 g0 vdd vss lna",
         "ven en_pwl 0 {vdd}",
+        f"vg1 g1_pin 0 {{{g1}*vdd}}",
+        f"vg0 g0_pin 0 {{{g0}*vdd}}",
     ]
     if kind == "sp":
         lines += [

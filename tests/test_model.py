@@ -276,9 +276,9 @@ def test_garbled_circuit_files_refused(tmp_path):
         spice_number("1x")
 
 
-LNA_OPEN = """.subckt lna_open rf_in rf_out en vdd vss x fb
+LNA_OPEN = """.subckt lna_open rf_in rf_out en g1 g0 vdd vss x fb
 {pad}
-xcore core_in rf_out en vdd vss x fb vb1 a pk1 pk2 b lna_core
+xcore core_in rf_out en g1 g0 vdd vss x fb vb1 a pk1 pk2 b lna_core
 xinductors x vb1 a pk1 pk2 b rf_out vdd vss inductors
 .ends lna_open
 """
@@ -322,15 +322,46 @@ def test_reference_deck_holds_the_benches_amplifier(tmp_path, monkeypatch):
     cells.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     for kind in ("sp", "noise", "psr"):
-        lines = decks.reference_deck("header.spice", "cells.spice", kind)
+        lines = decks.reference_deck("header.spice", "cells.spice", kind, "11")
         bench = (decks.ROOT / "benches" / f"{kind}.sp").read_text().splitlines()
         assert [line for line in bench if line.startswith("xdut")][0] in lines
         names = [line.split()[0] for line in lines if line.split()]
-        for name in ("xl_pad", "xcore", "cpad", "cpad_extra", "xesd_vdd", "xesd_vss", "xen_driver"):
+        for name in ("xl_pad", "xcore", "cpad", "cpad_extra", "xesd_vdd", "xesd_vss", "xen_driver",
+                     "xg1_driver", "xg0_driver"):
             assert name in names
         includes = [line for line in lines if line.startswith(".include")]
         assert not any(line.endswith(("lna_core.sp", decks.ESD_LIBRARY)) for line in includes)
         assert f".include {cells}" in includes
+
+
+@pytest.mark.parametrize("code, g1, g0", [("11", "1", "1"), ("10", "1", "0"), ("01", "0", "1"), ("00", "0", "0")])
+def test_code_reaches_every_deck(tmp_path, monkeypatch, code, g1, g0):
+    cells = tmp_path / "ihp-sg13g2" / decks.KIT_FILES["sg13g2_stdcell.spice"]
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    reference = decks.reference_deck("header.spice", "cells.spice", "sp", code)
+    assert f"vg1 g1_pin 0 {{{g1}*vdd}}" in reference
+    assert f"vg0 g0_pin 0 {{{g0}*vdd}}" in reference
+    pins = {"1": "vdd", "0": "0"}
+    core = f"xcore rf_in rf_out vdd {pins[g1]} {pins[g0]} vdd 0 x fb vb1 a pk1 pk2 b lna_core"
+    assert core in decks.admittance_deck("header.spice", "cells.spice", code)
+    assert core in decks.noise_deck("header.spice", "cells.spice", code)
+
+
+@pytest.mark.parametrize("code", ["", "1", "12", "110", "ab", None])
+def test_unknown_code_refused(code):
+    with pytest.raises(InputError):
+        decks.code_bits(code)
+
+
+def test_gain_code_from_the_rows_pins():
+    assert bench.gain_code({}) == "11"
+    assert bench.gain_code({"SIGNOFF_G1": "0.0", "SIGNOFF_G0": "1.0"}) == "01"
+    assert bench.gain_code({"SIGNOFF_G1": "1", "SIGNOFF_G0": "0"}) == "10"
+    for bad in ({"SIGNOFF_G1": "0.5"}, {"SIGNOFF_G0": "high"}, {"SIGNOFF_G1": "-1"}):
+        with pytest.raises(InputError):
+            bench.gain_code(bad)
 
 
 def test_esd_deck_takes_the_fixtures_pair():

@@ -191,7 +191,7 @@ def test_bias_refuses_a_bad_headroom_table(tmp_path, garble):
 CORE = "n.xdut.xmacro.xcore."
 M1_DEVICE = CORE + "xinput.xm1_1.nsg13_lv_nmos"
 SMALL_DEVICES = [CORE + name for name in ("xinput.xm2.nsg13_lv_nmos", "xinput.xrf.nr1", "xinput.xrl1.nr1",
-                                          "xgain.xm3_1.nsg13_lv_nmos", "xgain.xm4.nsg13_lv_nmos", "xgain.xrl2.nr1",
+                                          "xgain.xm3_1.nsg13_lv_nmos", "xgain.xm4a.nsg13_lv_nmos", "xgain.xrl2.nr1",
                                           "xbuffer.xm5.nsg13_lv_nmos", "xbias.xmp1.nsg13_lv_pmos")]
 SMALL_DEVICES += ["r.xl_pad.r1", "d.xesd_vdd.diodevdd_2kv"]
 LIN_DEVICE = "r.xdut.xmacro.xinductors.xl_in.r1"
@@ -270,3 +270,73 @@ def test_noise_terms_refuse(tmp_path, garble):
         op.write_text(op.read_text().replace("idd = 1.3e-02", "idd = 1.0e-05"))
     with pytest.raises((InputError, DeadBiasError)):
         post.post_noise_terms(tmp_path)
+
+
+def write_code_change_run(folder, first_on_s, second_on_s):
+    """The code change record: 2 mV from the start, then the first code's level and the second's,
+    each reached only at the given time."""
+    levels = {"00": 0.5e-3, "10": 2e-3}
+    t = np.arange(0.0, 125e-9, 1.0 / (7.25e9 * 100))
+    amp = np.where(t < 5e-9, 4e-3, np.where(t < first_on_s, 4e-3, levels["00"]))
+    amp = np.where(t < 65e-9, amp, np.where(t < second_on_s, levels["00"], levels["10"]))
+    write_tone(folder / "code_change.dat", t, amp)
+    for code, level in levels.items():
+        (folder / f"ac_{code}.dat").write_text(
+            " frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % (level / post.WAKE_EMF_V))
+    (folder / "op.txt").write_text("idd = 1.3e-02\n")
+
+
+@pytest.mark.parametrize("first_on, second_on, worst", [(15e-9, 70e-9, 10.0), (8e-9, 90e-9, 25.0)])
+def test_code_change_times_each_edge_against_its_code(tmp_path, capsys, first_on, second_on, worst):
+    write_code_change_run(tmp_path, first_on, second_on)
+    post.post_code_change(tmp_path)
+    assert figures(capsys.readouterr().out)["settle_ns"] == pytest.approx(worst, abs=0.3)
+
+
+def test_code_change_refuses_a_level_that_never_settles(tmp_path):
+    write_code_change_run(tmp_path, 15e-9, 70e-9)
+    (tmp_path / "ac_10.dat").write_text(" frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % 1.0)
+    with pytest.raises(Exception):
+        post.post_code_change(tmp_path)
+
+
+def write_steps_run(folder, levels, currents=(13.3e-3,) * 4, delays=(180e-12,) * 4):
+    f = np.linspace(6e9, 8.5e9, 51)
+    for code, level, current, delay in zip(post.CODES, levels, currents, delays):
+        s21 = level * np.exp(-2j * np.pi * f * delay)
+        s11 = np.full(len(f), 0.1 + 0j)
+        with open(folder / f"sp_{code}.dat", "w") as file:
+            file.write(" frequency S_1_1 S_1_1 S_2_1 S_2_1\n")
+            for row in zip(f, s11.real, s11.imag, s21.real, s21.imag):
+                file.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        (folder / f"op_{code}.txt").write_text(f"idd = {current:.6e}\n")
+
+
+def test_steps_of_halving_gains(tmp_path, capsys):
+    write_steps_run(tmp_path, (8.0, 4.0, 2.0, 1.0), currents=(13.3e-3, 13.3e-3, 13.5e-3, 13.3e-3),
+                    delays=(180e-12, 185e-12, 178e-12, 181e-12))
+    post.post_steps(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["step_11_10_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert found["step_error_db"] == pytest.approx(0.0206, abs=1e-3)
+    assert found["band_step_error_db"] == pytest.approx(0.0206, abs=1e-3)
+    assert found["delay_change_ps"] == pytest.approx(7.0, abs=0.01)
+    assert found["supply_change_pct"] == pytest.approx(1.504, abs=0.01)
+
+
+@pytest.mark.parametrize("levels, error", [((8.0, 4.0, 1.0, 0.5), 6.04), ((8.0, 2.0, 1.0, 0.5), 6.04),
+                                           ((1.0, 2.0, 4.0, 8.0), 12.02)])
+def test_steps_find_the_wrong_step(tmp_path, capsys, levels, error):
+    write_steps_run(tmp_path, levels)
+    post.post_steps(tmp_path)
+    assert figures(capsys.readouterr().out)["step_error_db"] == pytest.approx(error, abs=0.01)
+
+
+def test_steps_refuse_a_dead_code_or_a_missing_sweep(tmp_path):
+    write_steps_run(tmp_path, (8.0, 4.0, 2.0, 1.0), currents=(13.3e-3, 13.3e-3, 1e-6, 13.3e-3))
+    with pytest.raises(DeadBiasError):
+        post.post_steps(tmp_path)
+    write_steps_run(tmp_path, (8.0, 4.0, 2.0, 1.0))
+    (tmp_path / "sp_01.dat").unlink()
+    with pytest.raises(InputError):
+        post.post_steps(tmp_path)
