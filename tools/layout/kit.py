@@ -292,7 +292,7 @@ def nwell(cell, x0, y0, x1, y1):
 
 
 def request(kind, w, l, ng):
-    if kind == "nmos":
+    if kind in ("nmos", "pmos"):
         params = mos_params(w, l, ng)
     else:
         params = {"w": um(w), "l": um(l)}
