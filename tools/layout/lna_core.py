@@ -39,6 +39,7 @@ STUB = 3.0
 TAB = 2.0
 
 BIAS_NETS = ("enh", "vbs", "gate1", "replica1", "vb3", "gate3", "gatesink", "vb1")
+CONTROL_NETS = ("g1", "g0")
 METAL_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
 
 
@@ -215,7 +216,7 @@ def build():
         top.add(gdstk.Reference(unit, (kit.snap(x), kit.snap(y))))
     side_top = tile_y + 4 * pitch + decap.SIDE + decap.GAP / 2 + 0.05
     signal_y = kit.snap(max(side_top + 1.7 + SPINE - SPINE_OVER,
-                            bia.top + 2 * STUB + 0.4 + len(BIAS_NETS) * TRACK_PITCH))
+                            bia.top + 2 * STUB + 0.4 + len(BIAS_NETS + CONTROL_NETS) * TRACK_PITCH))
     # the left column sets the height: the x wire, xcin, fb and xcf1 one above the other
     fb_y = signal_y + inp.ports["fb"][0][1][1]
     height = fb_y + FB + 0.65 + 2 * PLATE + CAPS["xcf1"] + 0.6
@@ -297,6 +298,10 @@ def build():
     supplies["vdd input_stage"] = Wire()
     supplies["vdd input_stage"].vias(tap1_stack)
     supplies["vdd input_stage"].run(("tm1",), rail[0] - tap1[3], dec1_top[2] - dec1_top[0])
+    # the cascode twins' own tap into the rail
+    _, twin_tap = gain.port("vdd", "top", ("m4",))
+    kit.rect(top, "m4", twin_tap[0], twin_tap[3], twin_tap[2], rail[1] - 0.1)
+    via(top, "m4", "tm1", (twin_tap[0] + 0.2, rail[0] + 0.6, twin_tap[2] - 0.2, rail[1] - 0.6))
     supplies["vdd gain_stage"] = Wire()
     supplies["vdd gain_stage"].vias(tap2_stack)
     supplies["vdd gain_stage"].run(("tm1",), (dec2_plate[0] + dec2_plate[2]) / 2 - tap2[2], RAIL)
@@ -319,6 +324,9 @@ def build():
     link = (a_strap[0] + 3.5, a_strap[1] - 0.5)
     kit.rect(top, "m5", link[0], bia.top - 2.5, link[1], rail[1] - 0.5)
     via(top, "m5", "tm1", (link[0] + 0.3, rail[0] + 0.6, link[1] - 0.3, rail[1] - 0.9))
+    # the gain stage's decoder fed from the link
+    _, decoder_vdd = gain.port("vdd", "left", ("m5",))
+    kit.rect(top, "m5", link[0], decoder_vdd[1], decoder_vdd[2], decoder_vdd[3])
 
     # a: input stage across to the gain stage and up to the top edge
     _, a_in = inp.port("a", "right")
@@ -393,7 +401,7 @@ def build():
     level = track_order(stubs)
     tracks = {}
     for net in BIAS_NETS:
-        y0 = channel + STUB + 0.4 + level[net] * TRACK_PITCH
+        y0 = channel + STUB + 0.4 + (len(CONTROL_NETS) + level[net]) * TRACK_PITCH
         xs = [x for n, x0, x1, _ in stubs if n == net for x in (x0, x1)]
         kit.rect(top, "m4", min(xs), y0, max(xs), y0 + TRACK)
         tracks[net] = y0
@@ -408,6 +416,20 @@ def build():
             continue
         kit.rect(top, "m5", x0, tracks[net], x1, y - STUB + 0.2)
         kit.via_array(top, "via4", x0 + 0.1, tracks[net] + 0.05, x1 - 0.1, tracks[net] + TRACK - 0.05)
+
+    # g1 and g0 in from the left edge on the lowest tracks, which no rising stub reaches
+    for index, net in enumerate(CONTROL_NETS):
+        metal, (x0, y0, x1, y1) = gain.port(net, "bottom", ("m4",))
+        if any(x0 < b + 1.0 and a < x1 + 1.0 for a, b in rising.values()):
+            raise SystemExit(f"the {net} stub meets a rising bias stub")
+        y = channel + STUB + 0.4 + index * TRACK_PITCH
+        kit.rect(top, "m4", 0, y, x1, y + TRACK)
+        kit.rect(top, metal, x0, gain.y - STUB - 0.2, x1, gain.y)
+        via(top, metal, "m5", (x0 + 0.1, gain.y - STUB, x1 - 0.1, gain.y - 1.2))
+        kit.rect(top, "m5", x0, y, x1, gain.y - STUB + 0.2)
+        kit.via_array(top, "via4", x0 + 0.1, y + 0.05, x1 - 0.1, y + TRACK - 0.05)
+        pin(net, "m4", (0, y, PIN, y + TRACK))
+        stubs.append((net, x0, x1, False))
     keep_out = [(x0 - 1.5, x1 + 1.5) for _, x0, x1, _ in stubs] + [(link[0] - 1.5, link[1] + 1.5)]
 
     # vss spine under the signal row, narrower over the decap beside the bias block, with stacks from
@@ -598,7 +620,8 @@ def write_lef(top, pins, path):
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              "MACRO lna_core", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN lna_core 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
-    kinds = {"rf_in": ("INPUT", "SIGNAL"), "en": ("INPUT", "SIGNAL"), "rf_out": ("OUTPUT", "SIGNAL"),
+    kinds = {"rf_in": ("INPUT", "SIGNAL"), "en": ("INPUT", "SIGNAL"), "g1": ("INPUT", "SIGNAL"),
+             "g0": ("INPUT", "SIGNAL"), "rf_out": ("OUTPUT", "SIGNAL"),
              "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
     for name in sorted(pins):
         direction, use = kinds.get(name, ("INOUT", "SIGNAL"))
