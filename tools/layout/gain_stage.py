@@ -20,14 +20,14 @@ DEVICES = {
     "xm3_4": ("nmos", 40, 0.13, 8),
     "xm3r_1": ("nmos", 5, 0.13, 1),
     "xm3r_2": ("nmos", 5, 0.13, 1),
-    "xm4a": ("nmos", 10, 0.13, 2),
-    "xm4b": ("nmos", 19, 0.13, 4),
-    "xm4c": ("nmos", 41, 0.13, 8),
-    "xm4d": ("nmos", 90, 0.13, 18),
-    "xm4bx": ("nmos", 19, 0.13, 4),
-    "xm4cx": ("nmos", 41, 0.13, 8),
-    "xm4dx": ("nmos", 90, 0.13, 18),
-    "xrl2": ("rppd", 6, 3.1, 1),
+    "xm4a": ("nmos", 10.5, 0.13, 2),
+    "xm4b": ("nmos", 20, 0.13, 4),
+    "xm4c": ("nmos", 42, 0.13, 8),
+    "xm4d": ("nmos", 87.5, 0.13, 18),
+    "xm4bx": ("nmos", 20, 0.13, 4),
+    "xm4cx": ("nmos", 42, 0.13, 8),
+    "xm4dx": ("nmos", 87.5, 0.13, 18),
+    "xrl2": ("rppd", 4, 3.6, 1),
     "xrcg": ("rppd", 1, 0.7, 1),
     "xccga": ("cmim", 9.2, 9.2, 1),
     "xccgb": ("cmim", 9.2, 9.2, 1),
@@ -380,7 +380,8 @@ def build():
     band_top = plate_top + 2.0 + len(SEGMENTS + TWINS) * BAND_PITCH
     row_y = band_top + 2.2
     fingers = [DEVICES[name][1] / DEVICES[name][3] for name in parts + list(TWINS + SEGMENTS)]
-    height = row_y + max(fingers) + 3.3
+    # r_l2 stands on the row, so a long load sets the height
+    height = max(row_y + max(fingers) + 3.3, row_y + 2.4 + DEVICES["xrl2"][2] + 3.05)
 
     # m3 in parts; an even finger count ends on a source strip, which the next part shares
     m3s = []
