@@ -24,7 +24,7 @@ xm4d b cgd pk2 vss sg13_lv_nmos w=87.5u l=0.13u ng=18 ; code 11
 xm4bx vdd cgbx pk2 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; code 00
 xm4cx vdd cgcx pk2 vss sg13_lv_nmos w=42u l=0.13u ng=8 ; codes 00 01
 xm4dx vdd cgdx pk2 vss sg13_lv_nmos w=87.5u l=0.13u ng=18 ; codes 00 01 10
-xrl2 b vdd vss rppd w=4u l=3.6u ; 250 ohm, for the noise after the steering at the low codes
+xrl2 b vdd vss rppd w=6u l=3.1u ; 140 ohm
 
 * gate lines held quiet at rf, each cap in proportion to its segment
 xrcg enh cga vss rppd w=1u l=0.7u ; 217 ohm

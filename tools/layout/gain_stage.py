@@ -27,7 +27,7 @@ DEVICES = {
     "xm4bx": ("nmos", 20, 0.13, 4),
     "xm4cx": ("nmos", 42, 0.13, 8),
     "xm4dx": ("nmos", 87.5, 0.13, 18),
-    "xrl2": ("rppd", 4, 3.6, 1),
+    "xrl2": ("rppd", 6, 3.1, 1),
     "xrcg": ("rppd", 1, 0.7, 1),
     "xccga": ("cmim", 9.2, 9.2, 1),
     "xccgb": ("cmim", 9.2, 9.2, 1),
