@@ -66,10 +66,11 @@ pulse-trains: tables joined
 # signoff sim exits non-zero whenever a row misses (die_vdd_peak is out of reach), so make goes
 # on, and tools/plots.py refuses a missing folder, corner, column or failed log
 plots: tables joined
-	rm -rf build/datasheet/corners build/datasheet/wake build/datasheet/mismatch
+	rm -rf build/datasheet/corners build/datasheet/wake build/datasheet/mismatch build/datasheet/gain
 	-$(SIGNOFF) sim $(CONFIG) sp noise psr pd power loop startup --samples 0 --out build/datasheet/corners
 	-$(SIGNOFF) sim $(CONFIG) wake --samples 0 --out build/datasheet/wake
 	-$(SIGNOFF) sim $(CONFIG) sp --corner tt --samples 20 --out build/datasheet/mismatch
+	-$(SIGNOFF) sim $(CONFIG) steps code_change --corner tt --samples 0 --out build/datasheet/gain
 	$(PYTHON) tools/plots.py
 
 clean:

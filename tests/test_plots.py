@@ -2,6 +2,7 @@ import importlib.util
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure import InputError, SimulationError
@@ -90,3 +91,40 @@ def test_failed_run_log_is_refused(tmp_path):
     log.write_text(log.read_text() + "Error: timestep too small\n")
     with pytest.raises(SimulationError, match="ss_cold"):
         plots.plot_sparameters(run, tmp_path / "img")
+
+
+def gain_run(tmp_path):
+    run = tmp_path / "run"
+    steps = run / "spec" / "steps" / "tt"
+    change = run / "spec" / "code_change" / "tt"
+    for folder in (steps, change):
+        folder.mkdir(parents=True)
+        for name in ("cells.spice", "run.log"):
+            shutil.copy(CASES / name, folder / name)
+    f = np.linspace(6e9, 8.5e9, 51)
+    for code, level in zip(plots.post.CODES, (8.0, 4.0, 2.0, 1.0)):
+        rows = [(hz, 0.1, 0.0, level, 0.0) for hz in f]
+        (steps / f"sp_{code}.dat").write_text(" frequency S_1_1 S_1_1 S_2_1 S_2_1\n"
+                                              + "".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in rows))
+    t = np.arange(0.0, 125e-9, 1.0 / (7.25e9 * 40))
+    amp = np.where(t < 5e-9, 4e-3, np.where(t < 65e-9, 0.5e-3, 2e-3))
+    out = amp * np.sin(2 * np.pi * 7.25e9 * t)
+    (change / "code_change.dat").write_text(" time out\n" + "".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, out)))
+    for code, level in (("00", 0.5e-3), ("10", 2e-3)):
+        (change / f"ac_{code}.dat").write_text(
+            " frequency gain_ac gain_ac\n 7.250000e+09 %.9e 0.000000e+00\n" % (level / plots.post.WAKE_EMF_V))
+    return run
+
+
+def test_gain_code_plots_from_synthetic_run(tmp_path):
+    run = gain_run(tmp_path)
+    for path in (plots.plot_codes(run, tmp_path / "img"), plots.plot_code_change(run, tmp_path / "img")):
+        assert path.read_bytes()[:8] == PNG_MAGIC
+        assert 0 < path.stat().st_size < 150_000
+
+
+def test_gain_code_plot_needs_every_code(tmp_path):
+    run = gain_run(tmp_path)
+    (run / "spec" / "steps" / "tt" / "sp_01.dat").unlink()
+    with pytest.raises(InputError):
+        plots.plot_codes(run, tmp_path / "img")

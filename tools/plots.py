@@ -31,7 +31,9 @@ COMMANDS = {
     "corners": "signoff sim signoff/lna.toml sp noise psr pd power loop startup --samples 0",
     "wake": "signoff sim signoff/lna.toml wake --samples 0",
     "mismatch": "signoff sim signoff/lna.toml sp --corner tt --samples 20",
+    "gain": "signoff sim signoff/lna.toml steps code_change --corner tt --samples 0",
 }
+CODE_COLORS = dict(zip(post.CODES, ("black", "tab:blue", "tab:green", "tab:red")))
 
 SIZE_IN = (6.0, 3.5)
 DPI = 100
@@ -192,18 +194,61 @@ def plot_mismatch(run, out, samples=20):
     return save(fig, out / "lna_mismatch_s21.png", title, run, COMMANDS["mismatch"])
 
 
+def plot_codes(run, out):
+    fig, (ax21, ax11) = figure(1, 2)
+    for code in post.CODES:
+        data = bench_data(run, "steps", "tt", f"sp_{code}.dat", ("S_2_1", "S_1_1"))
+        ghz = data["frequency"].real / 1e9
+        ax21.plot(ghz, sparam.db20(data["S_2_1"]), color=CODE_COLORS[code], lw=1, label=f"code {code}")
+        ax11.plot(ghz, sparam.db20(data["S_1_1"]), color=CODE_COLORS[code], lw=1, label=f"code {code}")
+    band = np.array(post.BAND) / 1e9
+    ax11.hlines(-8, *band, colors="k", linestyles="--", lw=1)
+    for ax, name in ((ax21, "S21 (dB)"), (ax11, "S11 (dB)")):
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+    ax21.legend(fontsize=7, loc="lower right")
+    return save(fig, out / "lna_gain_codes.png", "S21 and S11 at the four gain codes, tt", run, COMMANDS["gain"])
+
+
+def plot_code_change(run, out):
+    record = bench_data(run, "code_change", "tt", "code_change.dat", ("out",))
+    t = record["time"]
+    t_env, amp = settle.tone_envelope(t, record["out"], post.CENTER_HZ, 0.0, t[-1])
+
+    fig, ax = figure()
+    ns = 1e9
+    mv = 1e3
+    ax.plot(t * ns, record["out"] * mv, color="0.6", lw=0.3, label="rf_out")
+    ax.plot(t_env * ns, amp * mv, color="tab:blue", lw=1, label="tone envelope")
+    for event_s, code, end_s in post.CODE_EDGES:
+        reference = bench_data(run, "code_change", "tt", f"ac_{code}.dat", ("gain_ac",))
+        settled = abs(reference["gain_ac"][0]) * post.WAKE_EMF_V
+        ax.axvline(event_s * ns, color="k", ls="--", lw=1)
+        ax.text(event_s * ns + 1, 0.9 * amp.max() * mv, f"to {code}", fontsize=7)
+        ax.hlines([settled * mv * 10 ** (-1 / 20), settled * mv * 10 ** (1 / 20)], event_s * ns,
+                  (t[-1] if end_s is None else end_s) * ns, colors="tab:green", lw=0.8)
+    ax.set_xlim(0, t[-1] * ns)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("rf_out (mV)")
+    ax.legend(fontsize=7, loc="upper right")
+    return save(fig, out / "lna_code_change.png", "Gain code 11 to 00 and 00 to 10 while enabled, tt, -40 dBm",
+                run, COMMANDS["gain"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures from the signoff sim runs")
     parser.add_argument("--corners", default="build/datasheet/corners")
     parser.add_argument("--wake", default="build/datasheet/wake")
     parser.add_argument("--mismatch", default="build/datasheet/mismatch")
+    parser.add_argument("--gain", default="build/datasheet/gain")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     out = Path(args.out)
 
     # a missing run folder fails before any figure is replaced
     try:
-        for run in (args.corners, args.wake, args.mismatch):
+        for run in (args.corners, args.wake, args.mismatch, args.gain):
             run_folder(run)
         written = [
             plot_sparameters(args.corners, out),
@@ -211,6 +256,8 @@ def main(argv=None):
             plot_supply_gain(args.corners, out),
             plot_wake(args.wake, out),
             plot_mismatch(args.mismatch, out),
+            plot_codes(args.gain, out),
+            plot_code_change(args.gain, out),
         ]
     except MeasureError as error:
         sys.exit(f"plots: {error}")
