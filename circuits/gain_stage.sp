@@ -16,14 +16,14 @@ xm3r_1 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m3/16 in two, 13.75 
 xm3r_2 gate3 gate3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 
 * cascode segments into the load
-xm4a b cga pk2 vss sg13_lv_nmos w=9u l=0.13u ng=2 ; always on, 13.75 ua/um as m3 at every code
+xm4a b cga pk2 vss sg13_lv_nmos w=8.7u l=0.13u ng=2 ; always on, 13.75 ua/um as m3 at every code
 xm4b b cgb pk2 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; codes 01 10 11
-xm4c b cgc pk2 vss sg13_lv_nmos w=39.5u l=0.13u ng=8 ; codes 10 11
-xm4d b cgd pk2 vss sg13_lv_nmos w=95.5u l=0.13u ng=19 ; code 11
+xm4c b cgc pk2 vss sg13_lv_nmos w=40.5u l=0.13u ng=8 ; codes 10 11
+xm4d b cgd pk2 vss sg13_lv_nmos w=94.8u l=0.13u ng=19 ; code 11
 * twins into vdd, each as wide as its segment, so the on width and density stay fixed
 xm4bx vdd cgbx pk2 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; code 00
-xm4cx vdd cgcx pk2 vss sg13_lv_nmos w=39.5u l=0.13u ng=8 ; codes 00 01
-xm4dx vdd cgdx pk2 vss sg13_lv_nmos w=95.5u l=0.13u ng=19 ; codes 00 01 10
+xm4cx vdd cgcx pk2 vss sg13_lv_nmos w=40.5u l=0.13u ng=8 ; codes 00 01
+xm4dx vdd cgdx pk2 vss sg13_lv_nmos w=94.8u l=0.13u ng=19 ; codes 00 01 10
 xrl2 b vdd vss rppd w=6u l=3.1u ; 140 ohm
 
 * gate lines held quiet at rf, each cap in proportion to its segment
