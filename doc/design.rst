@@ -7,7 +7,8 @@ is a cascoded common-source transistor (M1 with cascode M1C) whose drain, node a
 source follower M2. The follower's output f returns to M1's gate x through R_F and C_F. This
 active shunt-shunt feedback sets the input resistance and returns part of M1's channel noise
 to the gate in antiphase. A cascode gain stage (M3, M4) with a series peaking inductor
-between them is driven from node a. The follower M5 drives the 50-ohm input of the mixer
+between them is driven from node a, and g1 and g0 steer part of its current into vdd in steps
+of 6 dB (Gain control). The follower M5 drives the 50-ohm input of the mixer
 through C_out, with L_out from rf_out to vss. A bias block makes every gate bias, filters it,
 and switches the amplifier to leakage when en is low.
 
@@ -62,7 +63,8 @@ Hierarchy
      - M1, M1C, follower M2 with its sink and footer, R_F and C_F, R_L1
    * - gain_stage
      - circuits/gain_stage.sp
-     - M3 with its replica, cascode M4, R_L2, coupling capacitor and gate bias resistor
+     - M3 with its replica, cascode M4 in four segments with three twins into vdd, their gate
+       lines, the code decoder, R_L2, coupling capacitor and gate bias resistor
    * - buffer
      - circuits/buffer.sp
      - follower M5, sink M6 with footer, the sink replica, C_out
@@ -98,6 +100,10 @@ Ports of lna
    * - en
      - input
      - high enables, low is power-down, CMOS level of vdd
+   * - g1, g0
+     - input
+     - gain code, 11 for full gain, 10, 01 and 00 for 6, 12 and 18 dB less (Gain control),
+       CMOS level of vdd
    * - vdd
      - supply
      - 1.08 to 1.32 V, 1 nH bond wire to the board
@@ -631,6 +637,166 @@ the last column from `signoff sim signoff/lna.toml noise --samples 0`, on the ex
      - M1C, 0.192
      - 4.63
 
+Gain control
+------------
+
+Two CMOS pins, g1 and g0, select the gain. Code 11 is full gain, and codes 10, 01 and 00 lower
+S21 at 7.25 GHz by 6, 12 and 18 dB. The pins are static inputs on the rail of en. A code may
+change while the amplifier is enabled or while it sleeps, and a code set in power-down holds
+when en rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - g1 g0
+     - Segments into b
+     - Twins into vdd
+     - Gain from code 11 (dB)
+   * - 11
+     - a, b, c, d
+     - none
+     - 0
+   * - 10
+     - a, b, c
+     - d
+     - -6
+   * - 01
+     - a, b
+     - c, d
+     - -12
+   * - 00
+     - a
+     - b, c, d
+     - -18
+
+The gain is set in the gain stage's cascode. M4 is cut into four segments (xm4a to xm4d) with
+their sources on pk2 and their drains on b. Segments b, c and d each have a twin of the same
+size (xm4bx to xm4dx) whose drain is on vdd. At every code exactly one of each pair is on, so
+160 um of cascode carries M3's 2.2 mA at 13.75 uA/um whatever the code. M3, its bias, the DC
+levels of pk2 and b and the supply current do not depend on the code. The share of M3's signal
+current that reaches R_L2 and L_d2 is the share of the on width that drains into b, so to
+first order
+
+.. math::
+
+   S_{21}(k) = S_{21}(11) \, \frac{W_{\mathrm{on},b}(k)}{W_{\mathrm{M4}}}
+
+and widths in the ratio 1 : 1 : 2 : 4 would give steps of 6.02 dB. A triode shunt on the load
+would lower R_L2 and with it the Q of the b node, so the output pole and the step would move
+together. Steering in the cascode leaves the b node's elements alone.
+
+Return of b's swing
+~~~~~~~~~~~~~~~~~~~
+
+The width ratio does not give 6 dB steps. b swings about 2.5 times as far as pk2 at code 11,
+and the segments that are on return part of that swing to pk2 through their output admittance,
+and from there through C_gd of M3 to node a. At code 11 every segment returns it and b swings
+farthest. At the lower codes fewer segments see a smaller swing. Node a's gain therefore rises
+by 1.1 dB from code 11 to code 00 on the schematic, S11 moves from -18 to -12 dB at tt, and
+segments of 20, 20, 40 and 80 um give steps of 5.1, 4.9 and 4.5 dB (signoff sim of sp on the
+schematic at commit a85c9ea; doc/design_notes.rst, Gain steps from the width ratio). The widths are therefore fitted on the extracted core
+(`signoff sim signoff/lna.toml steps --corner tt`, commit 90a1343):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - W (um)
+     - Fingers
+     - On at codes
+   * - xm4a
+     - 8.7
+     - 2
+     - every code
+   * - xm4b, twin xm4bx
+     - 16
+     - 4
+     - 01, 10, 11 (twin at 00)
+   * - xm4c, twin xm4cx
+     - 40.5
+     - 8
+     - 10, 11 (twin at 00, 01)
+   * - xm4d, twin xm4dx
+     - 94.8
+     - 19
+     - 11 (twin at 00, 01, 10)
+
+The same return sets the group delay. Codes 10, 01 and 00 lie within 14 ps of one another,
+but at code 11 the delay at 7.25 GHz is 21 to 35 ps shorter on the extracted core (8 ps on
+the schematic), against the 10 ps of the delay_change row. A larger R_L2 doubles the return,
+and longer cascodes, quieter gate lines, twins sized for a constant pk2 admittance or load and
+twin supplies of their own each move it by 4 ps or less (signoff/attempts/delay_change_*.txt).
+The row stays open. A gain step after node b, where the swing does not depend on the code,
+would remove the return, and is not built.
+
+Decoder and power-down
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each segment and twin has its own gate line with a MIM capacitor to vss, which holds it at RF
+ground as xccg did for the single cascode (0.13 pF for segments a and b, 0.25 pF for c and
+0.5 pF for d). Segment a's line is fed from enh through xrcg as before. Every other line is
+the output of a two-input NOR of enb (made from enh inside the gain stage) and one decoded
+signal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - High when
+     - Driver
+   * - cgb, cgbx
+     - g1 or g0, neither
+     - nor(enb, none), nor(enb, any), with none = nor(g1, g0)
+   * - cgc, cgcx
+     - g1, not g1
+     - nor(enb, g1b), nor(enb, g1)
+   * - cgd, cgdx
+     - g1 and g0, not both
+     - nor(enb, nand), nor(enb, both), with nand = nand(g1, g0)
+
+The decoder is 40 transistors of 0.5 to 4 um in the gain stage, simulated in every run. In
+power-down enb is high, so every line is low
+whatever g1 and g0 hold, and each path from vdd through a segment or a twin has that device
+and M3 off in series. A twin whose gate stayed with the code would leave M3 alone in its path.
+The pd bench gives 0.93 to 0.94 uA at ff_cold, 85 C and 1.32 V at every code, against 0.84 uA
+before the gain control (clean-clone CI at 7ab0e1d).
+
+Budgets at the low codes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Noise. The terms after the steering point (R_L2, L_d2's loss, the buffer and M4 with its
+twins) are referred to the input through the gain ahead of them, so each grows with the square
+of the step. At code 11, ss_hot and 6 GHz the noise_terms bench gives 0.085 for R_L2, 0.068
+for the buffer and 0.072 for M4 with its twins, of F - 1 = 1.96 (schematic). With the other
+terms fixed and F_back - 1 the 0.153 of R_L2 and the buffer,
+
+.. math::
+
+   F(k) - 1 \approx F_{\mathrm{front}} - 1 + 4^{n} (F_{\mathrm{back}} - 1), \qquad n = 0, 1, 2, 3
+
+which gives 5.3, 7.2 and 11.0 dB at codes 10, 01 and 00 against the rows' 5.5, 7.5 and
+11.0 dB. The schematic reads 5.8, 8.1 and 11.5 dB, the rest coming from L_d2's loss and
+M4 with its twins, and the extracted core reads 5.87, 8.90 and 12.65 dB at ss_hot, and ff_hot misses at 01
+and 00 as well. R_L2 at 200 and 250 ohm would bring the schematic to the rows, at the cost of
+the return described above (signoff/attempts/nf_codes_*.txt). The three rows stay open.
+
+Linearity. At code 11 the output follower sets IIP3, and node b's own intercept lies 7.5 dB
+higher (-8.4 dBm at tt on the extracted core), set by the input stage and M3 ahead of the
+steering. The follower's swing falls with each step, so IIP3 rises until node b's intercept
+takes over. The iip3 bench at each code on the extracted core (tt, tones of -50 and -45 dBm)
+gives -15.9, -11.4, -9.7 and -11.0 dBm at codes 11, 10, 01 and 00, against the -12 dBm of
+the iip3_code00 row. Node b's intercept itself falls to -11.6 dBm at code 00, so the gain in
+linearity ends near code 01.
+
+Power. The twins take their current from vdd directly, so the supply current is the same at
+every code: 15.93 to 15.95 mW at tt, 0.16% apart at the operating point.
+
+Settling. A code change moves only the gate lines, each a NOR output into its capacitor, and
+the DC level of b by about 16 mV. The code_change bench, from the enabled operating point at code 11, steps
+to 00 at 5 ns and to 10 at 65 ns, and the output is within 1 dB of each code's .ac amplitude
+2.3 to 5.4 ns after each edge over the corners. With code 00 set in power-down, the wake bench
+settles in 111 ns at ss_cold and 53 ns at ff_cold.
+
 Sizing
 ------
 
@@ -665,7 +831,7 @@ is tools/gmid.py). Each device line in circuits/ carries the table point that se
      - 2.2 mA
      - 13.75 uA/um, gm/ID 11.7
    * - M4
-     - 160 / 0.13
+     - 160 / 0.13 on, in four segments and three twins (Gain control)
      - 2.2 mA
      - 13.75 uA/um, gm/ID 11.7
    * - M5
@@ -836,7 +1002,7 @@ In power-down every path from vdd to vss has two devices off in series:
      - M2 sink (gate vbs at vss), footer (gate enh at vss)
      - 283
    * - M3 branch
-     - M4, M3
+     - each segment or twin of M4 (gate line low through the decoder), M3
      - 453
    * - M5 branch
      - M6, footer

@@ -612,3 +612,41 @@ A clean clone with an empty HOME ran .ci/run green in 539 s (9.0 minutes) on 8 c
 which changes documents, plots and tools/plots.py only, with 49 core-minutes there. The
 budgets are 20 minutes, 100 core-minutes and 90 minutes. The same circuits on Magic's netlist
 took 220 core-minutes in the equivalence runs above.
+
+Gain steps from the width ratio
+-------------------------------
+
+Failed: cascode segments of 20, 20, 40 and 80 um (the ratio 1 : 1 : 2 : 4) gave steps of 5.14,
+4.86 and 4.49 dB at 7.25 GHz at tt, and S11 moved from -18.1 dB at code 11 to -11.8 dB at
+code 00 (signoff sim of sp on the schematic at commit a85c9ea, codes through --at).
+
+Cause: the segments that are on return b's swing to pk2, and through M3 to node a, whose gain
+rose 1.1 dB from code 11 to code 00. With b held at RF ground the S11 of every code is that of
+code 00. Longer cascodes (0.18 and 0.25 um at equal W/L) and 10 pF on every gate line made it
+worse or left it.
+
+Fix: the widths are fitted, first on the schematic and then on the extracted core, by a
+Newton step on the three steps at tt and a hand correction for the band (commits ab31317,
+c48cd02 and 90a1343). Segment a is 8.7 um and the steps are 5.40, 6.46 and 5.82 dB at tt.
+The group delay difference between code 11 and the others stays (signoff/attempts/delay_change_*.txt).
+
+R_L2 at 250 ohm
+---------------
+
+Failed: R_L2 at 250 ohm brought the noise rows of codes 10, 01 and 00 within their limits on
+the schematic (5.47, 7.48 and 10.69 dB at ss_hot), but on the extracted core the first step
+fell to 4.1 dB and the group delay moved 58 ps between codes (commit 441b021).
+
+Cause: the larger load doubles b's swing per unit of current and so the return described
+above.
+
+Fix: R_L2 stays at 140 ohm, and the three noise rows stay in signoff/pending.
+
+Layout of a longer R_L2
+-----------------------
+
+Failed: R_L2 drawn 6 um wide and 5.54 um long reached past the gain stage's top edge, and the
+block refused to build (no vdd access on the top edge), and at 4 um width its end came within
+0.18 um of the ring (M1.b, M2.b).
+
+Fix: the block's height follows R_L2's length. R_L2 is back at 6 by 3.1 um.

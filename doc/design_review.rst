@@ -10,7 +10,8 @@ the schematic. Cases R9 to R14 come from simulations of the drawn core of commit
 the conditions of the bonded part, and case P4 from a reading of the plan for it; their fixes
 are covered by runs on the present extracted core unless the row names the schematic. Case D2
 comes from a reading of the plan for the simulation cost, and its figures from runs on the
-joined netlist.
+joined netlist. Cases P1, P2, P3 and P5 come from a reading of the plan for the gain control,
+and G1 to G3 from the runs that built it.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +244,55 @@ joined netlist.
        and mismatch_power to 17.11 mW.
      - power bench at tt with 20 samples on the joined netlist (row mismatch_power), in every
        `signoff run signoff/lna.toml`.
+   * - P1
+     - ss_hot, 6 GHz, steering after M3: the terms after the steering point (R_L2, the buffer
+       and M4, about 0.13 of F) grow by 4, 16 and 64, so codes 10, 01 and 00 reach about 5.2,
+       6.9 and 10.5 dB against first limits of 5.0, 7.0 and 10.0 dB.
+     - medium
+     - The rows are 5.5, 7.5 and 11.0 dB, with the budget of each code in doc/design.rst (Gain
+       control, Budgets at the low codes). The extracted core reads 5.87, 8.90 and 12.65 dB at
+       ss_hot, so the three rows stand in signoff/pending after three recorded attempts.
+     - noise at every corner at codes 10, 01 and 00 (rows nf_code10, nf_code01, nf_code00).
+   * - P2
+     - tt: node b's intercept (about -10 dBm) is set ahead of the steering, so code 00 reaches
+       about -10.4 dBm at best, against a first row of -10 dBm and an aim of -5 dBm.
+     - medium
+     - The row is -12 dBm with -10 dBm as a stretch row. Node b's intercept at code 11 is
+       -8.4 dBm at tt on the extracted core, and code 00 gives -11.0 dBm.
+     - iip3 at tt at code 00 (rows iip3_code00, iip3_code00_aim).
+   * - P3
+     - One combined record of code changes, power-down and wake is about 485 ns, 780 to 1410 s
+       a corner, and does not start from a full power-down.
+     - medium
+     - A 125 ns code_change record from the enabled operating point (11 to 00, then 00 to 10),
+       and the wake deck at code 00 at ss_cold and ff_cold only.
+     - code_change at every corner (row code_change) and wake at code 00 (row wake_code00);
+       CI time in doc/design_notes.rst.
+   * - P5
+     - ff_hot, en low: a steering pair whose dump device keeps its gate high leaves M3 as the
+       only off device in its path, 160 um at 12 to 25 nA/um, 1.9 to 4.0 uA.
+     - high
+     - Every gate line is a NOR of enb and its decoded code, so in power-down every segment
+       and twin is off in series with M3, whatever g1 and g0 hold.
+     - pd at 85 C at every supply corner and every code (row pd_codes).
+   * - G1
+     - tt, segments in the ratio 1 : 1 : 2 : 4: steps of 5.1, 4.9 and 4.5 dB, and S11 from
+       -18 dB at code 11 to -12 dB at code 00 on the schematic, because the segments that are
+       on return b's swing to node a.
+     - high
+     - Segment widths fitted on the extracted core (8.7, 16, 40.5 and 94.8 um).
+     - steps at every corner (rows gain_step, gain_step_band) and with 20 samples at tt.
+   * - G2
+     - Every corner on the extracted core: the group delay at 7.25 GHz at code 11 is 21 to 35
+       ps shorter than at the lower codes, against 10 ps.
+     - medium
+     - None built. Longer cascodes, quieter gate lines, twins sized for a constant pk2
+       admittance and separate load and twin supplies move it by 4 ps or less; a gain step
+       after node b is the remedy left. The row stands in signoff/pending.
+     - steps at every corner (row delay_change).
+   * - G3
+     - R_L2 at 250 ohm for the noise of the low codes doubles the return of b's swing: 58 ps
+       of group delay between codes and a first step of 4.1 dB on the extracted core.
+     - medium
+     - R_L2 stays at 140 ohm.
+     - signoff/attempts/delay_change_1.txt and nf_codes_3.txt.
