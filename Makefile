@@ -7,7 +7,7 @@ CROSSING_BENCHES = bias sense_loop sp noise psr loop pd startup
 
 JOINED = build/joined/lna_core.spice
 
-.PHONY: all setup tables layout joined wires typical test signoff crossings pulse-trains plots clean
+.PHONY: all setup tables layout joined wires typical test signoff crossings pulse-trains plots compression clean
 
 all: typical
 
@@ -72,6 +72,11 @@ plots: tables joined
 	-$(SIGNOFF) sim $(CONFIG) sp --corner tt --samples 20 --out build/datasheet/mismatch
 	-$(SIGNOFF) sim $(CONFIG) steps code_change --corner tt --samples 0 --out build/datasheet/gain
 	$(PYTHON) tools/plots.py
+
+# outside ci: input 1 db compression at tt at each gain code
+compression: tables joined
+	$(SIGNOFF) sim $(CONFIG) compression --corner tt --at g1=0,1 --at g0=0,1 --samples 0 \
+		--out build/compression 2>&1 | tee build/compression.log
 
 clean:
 	rm -rf build spec

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import DeadBiasError  # noqa: E402
 from measure import InputError  # noqa: E402
-from measure import bias, gain_steps, intercept, loop, noise, settle, sparam  # noqa: E402
+from measure import bias, compression, gain_steps, intercept, loop, noise, settle, sparam  # noqa: E402
 from measure.ngspice import check_log, read_printed, read_wrdata  # noqa: E402
 from measure.settle import settle_to_percent, time_mean  # noqa: E402
 from measure.report import print_figure  # noqa: E402
@@ -38,6 +38,9 @@ TONE_WINDOW_S = (30e-9, 50e-9)
 # gain codes from full gain down, each 6 db below the last
 CODES = ("11", "10", "01", "00")
 STEP_DB = 6.0
+
+# the settled part of each compression record, to its end
+COMPRESSION_START_S = 15e-9
 
 IDD_DESIGN_A = 13.3e-3
 M1_REPLICA_RATIO = 19.0
@@ -227,6 +230,29 @@ def post_code_change(run):
         print(f"to code {code} at {event_s * 1e9:.0f} ns: within 1 dB of {settled * 1e3:.4f} mV "
               f"{settles[-1] * 1e9:.2f} ns after the edge")
     print_figure("settle_ns", max(settles) * 1e9)
+
+
+def post_compression(run):
+    alive(run)
+    records = {}
+    for path in run.glob("level_*.dat"):
+        try:
+            records[float(path.stem[len("level_"):])] = path
+        except ValueError:
+            raise InputError(f"{path.name}: no level in its name") from None
+    if len(records) < 3:
+        raise InputError(f"{run}: {len(records)} compression records, at least 3 needed")
+    levels = sorted(records)
+    gains = []
+    for level in levels:
+        data = read_wrdata(records[level])
+        t = data["time"]
+        t_env, amp = settle.tone_envelope(t, data["out"], CENTER_HZ, COMPRESSION_START_S, t[-1])
+        emf = 2.0 * np.sqrt(2.0 * SOURCE_OHM * 10 ** ((level - 30.0) / 10.0))
+        gains.append(settle.transducer_gain_db(float(np.mean(amp)), emf))
+        print(f"{level:6.1f} dBm: gain {gains[-1]:.3f} dB")
+    print_figure("gain_db", gains[0])
+    print_figure("p1db_dbm", compression.input_compression_dbm(levels, gains))
 
 
 def post_pd(run):

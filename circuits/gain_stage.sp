@@ -1,8 +1,8 @@
 * cascode gain stage driven from node a, series peaking between pk1 and pk2
 * the cascode is cut into four segments, three of them with a twin that takes the same share of
 * m3's current into vdd, so g1 and g0 set the gain in steps of 6 db while m3, pk2 and the current
-* drawn stay as they are. b's swing feeds back through the on segments and the die rail, so the
-* split is not the width ratio: the widths below give 6 db steps at tt (design.rst, gain steps).
+* drawn stay as they are. b's swing returns to node a through the segments that are on, so the
+* widths are fitted on the extracted core for 6 db steps, not set by the ratio 1:1:2:4.
 .subckt gain_stage a pk1 pk2 b vdd vss enh vb3 gate3 g1 g0
 xcc a g3 cap_cmim w=26u l=26u ; 1.0 pf
 xrb3 vb3 g3 vss rppd w=0.5u l=20u ; 10 kohm
@@ -26,7 +26,7 @@ xm4cx vdd cgcx pk2 vss sg13_lv_nmos w=40.5u l=0.13u ng=8 ; codes 00 01
 xm4dx vdd cgdx pk2 vss sg13_lv_nmos w=94.8u l=0.13u ng=19 ; codes 00 01 10
 xrl2 b vdd vss rppd w=6u l=3.1u ; 140 ohm
 
-* gate lines held quiet at rf, each cap in proportion to its segment
+* gate lines held quiet at rf, each cap near its segment's share of 1 pf
 xrcg enh cga vss rppd w=1u l=0.7u ; 217 ohm
 xccga cga vss cap_cmim w=9.2u l=9.2u ; 0.13 pf
 xccgb cgb vss cap_cmim w=9.2u l=9.2u

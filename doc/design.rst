@@ -20,8 +20,8 @@ simulate the extracted core, whose wiring is extracted as capacitance only, and 
 pad, ESD pair and enable buffer. The noise_terms, bias, sense_loop and bias_offset benches
 hold the blocks one by one and stay on the schematic. The extracted core is simulated from
 its joined netlist (Layout, Joined netlist). On it the `signoff run signoff/lna.toml` of the
-clean-clone CI run at commit 7ab0e1d gives 15.93 mW at tt, 17.11 mW at mean plus three sigma
-over 20 samples, and 0.84 uA in power-down at ff, 1.32 V and 85 C. The README gives every row
+clean-clone CI run at commit f56c803 gives 15.93 mW at tt, 17.10 mW at mean plus three sigma
+over 20 samples, and 0.93 uA in power-down at ff, 1.32 V and 85 C. The README gives every row
 from that run.
 
 Input as bonded (with its contributor table at ss_hot), Bias and Layout come from the present
@@ -32,8 +32,9 @@ S-parameter, noise and model tables of Noise contributors and Model come from th
 drawn at commit 50dadb6, with the old input network and without the ESD pair, and are kept
 as the record of that core. Between that core and the present one, whose M3 also runs at
 2.2 mA in place of 3.0 mA, the worst S21 over the corners moved from 15.49 to 13.31 dB, the
-worst noise figure from 4.68 to 4.64 dB and the worst S11 from -8.99 to -11.25 dB (README,
-from the CI run).
+worst noise figure from 4.68 to 4.64 dB and the worst S11 from -8.99 to -11.25 dB (CI run at
+commit 7ab0e1d). The segmented cascode of the gain control then moved them to 12.65 dB,
+4.71 dB and -12.44 dB (README, from the CI run at commit f56c803).
 
 Hierarchy
 ---------
@@ -758,8 +759,8 @@ The decoder is 40 transistors of 0.5 to 4 um in the gain stage, simulated in eve
 power-down enb is high, so every line is low
 whatever g1 and g0 hold, and each path from vdd through a segment or a twin has that device
 and M3 off in series. A twin whose gate stayed with the code would leave M3 alone in its path.
-The pd bench gives 0.93 to 0.94 uA at ff_cold, 85 C and 1.32 V at every code, against 0.84 uA
-before the gain control (clean-clone CI at 7ab0e1d).
+The pd bench gives 0.93 to 0.94 uA at ff_cold, 85 C and 1.32 V at every code (clean-clone CI
+at commit f56c803), against 0.84 uA before the gain control (CI at 7ab0e1d).
 
 Budgets at the low codes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -775,27 +776,29 @@ terms fixed and F_back - 1 the 0.153 of R_L2 and the buffer,
    F(k) - 1 \approx F_{\mathrm{front}} - 1 + 4^{n} (F_{\mathrm{back}} - 1), \qquad n = 0, 1, 2, 3
 
 which gives 5.3, 7.2 and 11.0 dB at codes 10, 01 and 00 against the rows' 5.5, 7.5 and
-11.0 dB. The schematic reads 5.8, 8.1 and 11.5 dB, the rest coming from L_d2's loss and
-M4 with its twins, and the extracted core reads 5.87, 8.90 and 12.65 dB at ss_hot, and ff_hot misses at 01
-and 00 as well. R_L2 at 200 and 250 ohm would bring the schematic to the rows, at the cost of
-the return described above (signoff/attempts/nf_codes_*.txt). The three rows stay open.
+11.0 dB. The schematic reads 5.8, 8.1 and 11.5 dB, the rest coming from L_d2's loss and M4
+with its twins. The extracted core reads 5.84, 8.96 and 12.77 dB at ss_hot (clean-clone CI at
+commit f56c803), and ff_hot misses at codes 01 and 00 as well. R_L2 at 250 ohm brings the
+schematic within the rows, at the cost of twice the return described above
+(signoff/attempts/nf_codes_*.txt). The three rows stay open.
 
 Linearity. At code 11 the output follower sets IIP3, and node b's own intercept lies 7.5 dB
 higher (-8.4 dBm at tt on the extracted core), set by the input stage and M3 ahead of the
 steering. The follower's swing falls with each step, so IIP3 rises until node b's intercept
-takes over. The iip3 bench at each code on the extracted core (tt, tones of -50 and -45 dBm)
-gives -15.9, -11.4, -9.7 and -11.0 dBm at codes 11, 10, 01 and 00, against the -12 dBm of
+takes over. The iip3 bench at each code on the extracted core (tt, tones of -50 and -45 dBm,
+signoff sim at commit 90a1343) gives -15.9, -11.4, -9.7 and -11.0 dBm at codes 11, 10, 01 and 00, against the -12 dBm of
 the iip3_code00 row. Node b's intercept itself falls to -11.6 dBm at code 00, so the gain in
 linearity ends near code 01.
 
 Power. The twins take their current from vdd directly, so the supply current is the same at
-every code: 15.93 to 15.95 mW at tt, 0.16% apart at the operating point.
+every code: 15.93 to 15.95 mW at tt, 0.16% apart at the operating point (clean-clone CI at
+commit f56c803).
 
 Settling. A code change moves only the gate lines, each a NOR output into its capacitor, and
 the DC level of b by about 16 mV. The code_change bench, from the enabled operating point at code 11, steps
 to 00 at 5 ns and to 10 at 65 ns, and the output is within 1 dB of each code's .ac amplitude
 2.3 to 5.4 ns after each edge over the corners. With code 00 set in power-down, the wake bench
-settles in 111 ns at ss_cold and 53 ns at ff_cold.
+settles in 111 ns at ss_cold and 53 ns at ff_cold (clean-clone CI at commit f56c803).
 
 Sizing
 ------
@@ -1687,6 +1690,12 @@ and of one current added in quadrature through an inductor. The pair of x and fb
 carries the noise of C_in's series resistance, which leaves the shorted capacitor at both ends
 with opposite signs. Without it the model read the noise figure 0.3 dB high at 8.5 GHz once
 L_pad raised the impedance at the core's rf_in (tt, schematic).
+
+The gain code is a parameter of the model. A row that sets g1 and g0 (model_code00 sets both
+to 0) reaches the command as SIGNOFF_G1 and SIGNOFF_G0, and the decks tie the core's g1 and g0
+to vdd or vss, so the admittances and noise currents are those of that code. With neither set
+the code is 11. At code 00 the model agrees with the transistors on S21 at 7.25 GHz within
+0.47 to 0.63 dB over the corners (clean-clone CI at commit f56c803).
 
 A third deck holds the fixture's ESD pair alone, its lines taken from benches/fixture.sp, with
 the pad at 0 V and the rails at the corner's vdd and temperature as in the amplifier. An ac

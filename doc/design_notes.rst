@@ -650,3 +650,15 @@ block refused to build (no vdd access on the top edge), and at 4 um width its en
 0.18 um of the ring (M1.b, M2.b).
 
 Fix: the block's height follows R_L2's length. R_L2 is back at 6 by 3.1 um.
+
+CI time with the gain control
+-----------------------------
+
+A clean clone with an empty HOME ran .ci/run green in 1042 s (17.4 minutes) on 8 cores at
+commit f56c803. The runs under build/signoff/lna/spec took 96 core-minutes (run.sp to run.log)
+and the model's own decks 3.2 more, against the budget of 220. The wake, rewake_short and
+rewake_edge records take 69 core-minutes of it, 217 to 275 s a run on the joined netlist of
+167 instances (114 before the segments and the decoder), and the new code_change records
+9.6 (106 to 121 s a corner). The run was not repeated on two cores. The wall time above the
+core-minutes over 8 comes from the tests, the layout and extraction, and the faults, which run
+one after the other.

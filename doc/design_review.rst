@@ -250,7 +250,7 @@ and G1 to G3 from the runs that built it.
        6.9 and 10.5 dB against first limits of 5.0, 7.0 and 10.0 dB.
      - medium
      - The rows are 5.5, 7.5 and 11.0 dB, with the budget of each code in doc/design.rst (Gain
-       control, Budgets at the low codes). The extracted core reads 5.87, 8.90 and 12.65 dB at
+       control, Budgets at the low codes). The extracted core reads 5.84, 8.96 and 12.77 dB at
        ss_hot, so the three rows stand in signoff/pending after three recorded attempts.
      - noise at every corner at codes 10, 01 and 00 (rows nf_code10, nf_code01, nf_code00).
    * - P2

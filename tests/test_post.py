@@ -340,3 +340,34 @@ def test_steps_refuse_a_dead_code_or_a_missing_sweep(tmp_path):
     (tmp_path / "sp_01.dat").unlink()
     with pytest.raises(InputError):
         post.post_steps(tmp_path)
+
+
+def write_compression_run(folder, knee_dbm, levels=(-40, -34, -30, -27, -24, -21, -18, -15, -12, -9)):
+    """Records of a 10 dB amplifier whose gain falls 1 dB at knee_dbm."""
+    t = np.arange(0.0, 25e-9, 1.0 / (7.25e9 * 40))
+    for level in levels:
+        emf = 2.0 * np.sqrt(2.0 * 50.0 * 10 ** ((level - 30.0) / 10.0))
+        ratio = 10 ** ((level - knee_dbm) / 10)
+        gain = 10 ** (10 / 20) * (1 - (1 - 10 ** (-1 / 20)) * ratio)
+        write_tone(folder / f"level_{level}.dat", t, gain * emf / 2.0)
+    (folder / "op.txt").write_text("idd = 1.3e-02\n")
+
+
+@pytest.mark.parametrize("knee", [-26.0, -16.0])
+def test_compression_of_a_known_knee(tmp_path, capsys, knee):
+    write_compression_run(tmp_path, knee)
+    post.post_compression(tmp_path)
+    found = figures(capsys.readouterr().out)
+    lowest = 10.0 + 20 * np.log10(1 - (1 - 10 ** (-1 / 20)) * 10 ** ((-40 - knee) / 10))
+    assert found["gain_db"] == pytest.approx(lowest, abs=0.03)
+    assert found["p1db_dbm"] == pytest.approx(knee, abs=0.4)
+
+
+def test_compression_refuses_too_few_or_misnamed_records(tmp_path):
+    write_compression_run(tmp_path, -20.0, levels=(-40, -34))
+    with pytest.raises(InputError):
+        post.post_compression(tmp_path)
+    write_compression_run(tmp_path, -20.0)
+    (tmp_path / "level_-40.dat").rename(tmp_path / "level_low.dat")
+    with pytest.raises(InputError):
+        post.post_compression(tmp_path)

@@ -29,6 +29,11 @@ The post scripts of the benches reduce each ngspice run to figures with this pac
 | `settle` | `settle_time(t_env, amp_env, amp_ref, t_event, tol_db=1.0, hold=...)` | seconds from t_event to the last entry into the band |
 | `settle` | `transducer_gain_db(amp_out, amp_emf)` | 20 log10(2 amp_out / amp_emf) |
 | `intercept` | `iip3_dbm(t, v, f1, f2, t_start, t_stop, p_in_dbm)` | lower of the two IIP3 sides in dBm |
+| `gain_steps` | `steps_db(freq, gains)`, `band_steps_db(freq, gains, f_lo, f_hi)` | each setting over the next lower one in dB, at every frequency or over the band |
+| `gain_steps` | `step_error_db(steps, nominal)` | greatest distance of any step from its nominal size |
+| `gain_steps` | `group_delay_s(freq, gain, f0)` | -d(phase)/d(omega) at f0 from the points either side |
+| `gain_steps` | `largest_change(values)`, `change_from_first_pct(values)` | largest spread, greatest departure from the first value in percent |
+| `compression` | `input_compression_dbm(levels_dbm, gains_db, drop_db=1.0)` | input level at which the gain is drop_db below that of the lowest level |
 | `loop` | `tian_loop_gain(v1, i1, v2, i2)` | complex loop gain T |
 | `loop` | `phase_margin_deg(freq, T)` | least phase margin in degrees |
 | `bias` | `bias_ratio(i_op, i_ramp, i_edge, i_design)` | the ratio to the running current lying farther from 1, the running current being i_op, or i_design where i_op is under half of it |
