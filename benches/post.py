@@ -48,12 +48,12 @@ IREF_DESIGN_A = 50e-6
 REF_RESISTOR_OHM = 3000.0
 
 
-def alive(run, minimum_a=0.5 * IDD_DESIGN_A):
+def alive(run, name="op.txt", minimum_a=0.5 * IDD_DESIGN_A):
     """The enabled operating point's printed values, refused when its supply current is dead."""
-    op = read_printed(run / "op.txt")
+    op = read_printed(run / name)
     idd = op["idd"]
     if idd < minimum_a:
-        raise DeadBiasError(f"enabled supply current {idd * 1e3:.3f} mA is below {minimum_a * 1e3:.2f} mA")
+        raise DeadBiasError(f"{name}: enabled supply current {idd * 1e3:.3f} mA is below {minimum_a * 1e3:.2f} mA")
     return op
 
 
@@ -69,10 +69,7 @@ def post_sp(run):
 
 
 def post_steps(run):
-    currents = [read_printed(run / f"op_{code}.txt")["idd"] for code in CODES]
-    for code, idd in zip(CODES, currents):
-        if idd < 0.5 * IDD_DESIGN_A:
-            raise DeadBiasError(f"code {code}: enabled supply current {idd * 1e3:.3f} mA is dead")
+    currents = [alive(run, f"op_{code}.txt")["idd"] for code in CODES]
     sweeps = [read_wrdata(run / f"sp_{code}.dat") for code in CODES]
     f = sweeps[0]["frequency"].real
     if any(not np.array_equal(sweep["frequency"].real, f) for sweep in sweeps[1:]):
