@@ -656,7 +656,9 @@ CI time with the gain control
 
 A clean clone with an empty HOME ran .ci/run green in 1042 s (17.4 minutes) on 8 cores at
 commit f56c803. The runs under build/signoff/lna/spec took 96 core-minutes (run.sp to run.log)
-and the model's own decks 3.2 more, against the budget of 220. The wake, rewake_short and
+and the model's own decks 3.2 more, against the budget of 220. At commit 3c6f40e, which
+changes documents, the compression bench (run by no row) and a post helper, the same took
+1088 s (18.1 minutes) and 99 plus 3.4 core-minutes. The wake, rewake_short and
 rewake_edge records take 69 core-minutes of it, 217 to 275 s a run on the joined netlist of
 167 instances (114 before the segments and the decoder), and the new code_change records
 9.6 (106 to 121 s a corner). The run was not repeated on two cores. The wall time above the
