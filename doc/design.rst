@@ -966,9 +966,10 @@ for the M2 sink at ss_cold (row replica_offset, at most 1%,
 `signoff sim signoff/lna.toml bias_offset --samples 0`). 1 mV of offset would move them by
 0.84 to 1.19%.
 
-The cascode gates of M1C and M4 take enh through a 217 ohm and 2 pF (1 pF for M4) filter.
-Without it the noise of the enable inverters reached the output through M1C, and the noise
-figure was 7.5 to 10.8 dB.
+The cascode gate of M1C takes enh through a 217 ohm and 2 pF filter, and M4's segment a takes
+it through 217 ohm and 0.13 pF. Without it the noise of the enable inverters reached the
+output through M1C, and the noise figure was 7.5 to 10.8 dB. M4's other gate lines are NOR
+outputs of the code decoder, each with its own capacitor (Gain control).
 
 Supply decoupling
 -----------------
@@ -1341,13 +1342,17 @@ image below (doc/img/lna_core_layout.png) is rendered from the GDS by tools/layo
 Floorplan
 ~~~~~~~~~
 
-The core measures 323.89 x 497.60 um, or 1.61e5 um2 (figure lna_core.area_um2, row
-core_area, at most 2.0e5 um2). The signal path runs along the top edge, where every inductor
+The core measures 349.15 x 500.57 um, or 1.75e5 um2 (figure lna_core.area_um2, row
+core_area, at most 2.0e5 um2, clean-clone CI at commit f56c803). The signal path runs along the top edge, where every inductor
 port lies on the edge that faces its spiral. The left column holds C_in, with xcf1 above it at
 the vb1 pin. The input stage follows with xdec1 directly over its vdd tap, then a channel for
 the a riser, the gain stage against the top edge, a channel for the b riser, and the buffer
 with xdec2 over it beside the gain stage's vdd tap. rf_out leaves the buffer's right edge
-after 4.6 um.
+after 4.6 um. In the gain stage the twins and the segments of M4 stand in one row at M3's
+right, twins first, with their sources on one pk2 plate. The seven gate-line capacitors lie in
+two tiers under the row, and the code decoder is a row of small PMOS over small NMOS under
+xcc, with its own vss and vdd rails. g1 and g0 enter on Metal4 pins on the core's left edge and
+run to the decoder on the lowest tracks of the bias channel.
 
 The bias block sits below the signal row, with its Metal4 bias tracks in a channel above it
 and a TopMetal1 vss spine under the signal row. Fourteen decap tiles of 71.2 um fill the

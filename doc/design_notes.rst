@@ -204,8 +204,16 @@ device that splits it follows the PMOS corner while xm1c's need follows the NMOS
 no size fits every crossing (the best left 71 mV). A sense branch referred to the NMOS side is
 the next step. These cases stay in signoff/pending. With the vb3 mirror at 11 units (M3 at
 2.2 mA) the bias deck at the seven crossings gives the same four figures, 64, 70, 83 and
-81 mV (`signoff sim signoff/crossings/lna.toml bias --samples 0` at commit de4569f). The other
-benches of `make crossings` were not rerun on the present circuits.
+81 mV (`signoff sim signoff/crossings/lna.toml bias --samples 0` at commit de4569f).
+
+With the gain control in place, `make crossings` at commit 4605733 ran every one of its
+benches (bias, sense_loop, sp, noise, psr, loop, pd and startup, the codes included) at the
+seven crossings on the joined extracted core. Every locked row was met at every crossing, as
+were s11_codes, stability_codes and pd_codes. bias_headroom gave the same four misses (64, 70,
+83 and 81 mV), and die_vdd_peak read 0.36 to 0.49 dB. The noise rows of the low codes, open at the corners
+too, missed at some crossings: nf_code10 at ss_hot_bcs and ff_hot_low (5.67 and 5.79 dB),
+nf_code01 and nf_code00 at ss_hot_bcs, ff_hot_low, sf_high and fs_high (up to 8.53 and
+12.39 dB, both at ff_hot_low).
 
 From schematic to extraction
 ----------------------------
