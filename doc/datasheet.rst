@@ -921,8 +921,8 @@ described in the section Variable gain.
 The stretch row s11_aim (-12.44 dB against -10 dB) is met. The planted fault
 startup_pullup_on_en, a start-up slip drawn in the schematic alone, can no longer be caught on
 the extracted core and stays listed as a miss. The crossings of the ranges, run by `make
-crossings` on the extracted core with the bias decks on the schematic, met every locked row,
-and the sense loop kept 64 degrees or more there, but the own row bias_headroom missed at four
-of them. That run had M3 at 3.0 mA and Magic's netlist of one device a finger. Only its bias
-deck was repeated for the present circuits, with the same four headroom figures (64 to 83 mV). The clean-clone CI run at commit f56c803 took 1042 s on 8 cores,
-within the specification's 30-minute aim, and 1750 s on two cores at commit a992482.
+crossings` at commit 4605733 on the joined extracted core with the bias decks on the
+schematic, met every locked row, and the sense loop kept 64 degrees or more there, but the
+own row bias_headroom missed at four of them (64 to 83 mV), and the noise rows of the low codes at up to four (doc/design_notes.rst, Crossings).
+The clean-clone CI run at commit f56c803 took 1042 s on 8 cores, within the specification's
+30-minute aim. Two cores were last timed at commit a992482, before the gain control (1750 s).
