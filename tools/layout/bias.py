@@ -153,14 +153,7 @@ def mos_kind(entry):
 
 
 def check_schematic():
-    found = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or not words[0].startswith("x"):
-            continue
-        values = {k: float(v.rstrip("u")) for k, v in (word.split("=") for word in words if "=" in word)}
-        nets = [word for word in words[1:] if "=" not in word]
-        found[words[0]] = (nets[-1], nets[:-1], values)
+    found = kit.schematic_devices(SCHEMATIC)
     wanted = {}
     for entry in MOS:
         name, _, upper, gate, lower, w, l, ng = entry

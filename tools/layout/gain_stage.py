@@ -169,14 +169,7 @@ def bar_vias(cell, bar):
 
 
 def check_schematic():
-    found = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or not words[0].startswith("x"):
-            continue
-        values = {k: float(v.rstrip("u")) for k, v in (word.split("=") for word in words if "=" in word)}
-        nets = [word for word in words[1:] if "=" not in word]
-        found[words[0]] = (nets[-1], nets[:-1], values)
+    found = kit.schematic_devices(SCHEMATIC)
     problems = sorted(set(found) ^ set(DEVICES))
     for name in set(found) & set(DEVICES):
         model, nets, values = found[name]

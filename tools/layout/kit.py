@@ -376,3 +376,15 @@ def write_block(cell):
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+def schematic_devices(path):
+    """Each instance of a subcircuit file: its model, its nets in order and its w, l, ng."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0].startswith("x"):
+            continue
+        values = {k: float(v.rstrip("u")) for k, v in (word.split("=") for word in words if "=" in word)}
+        nets = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (nets[-1], nets[:-1], values)
+    return found
