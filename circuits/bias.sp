@@ -92,8 +92,9 @@ xbms vbs boostb vbs vss sg13_lv_nmos w=5u l=0.13u ng=1 ; dummy
 * the opening switches inside 1% by 100 ns.
 xrd enh delay vss rppd w=0.5u l=160u ; 82 kohm
 xcd delay vss cap_cmim w=26u l=26u ; 1.0 pf
-* the timer must restart after any power-down, however short, because the pull-downs
-* empty the bias nodes within a few ns; xrd alone would hold delay high for about 80 ns.
+* restart the timer in power-down, because the pull-downs empty the bias nodes within a
+* few ns and xrd alone would hold delay high for about 80 ns. a power-down of a few ns
+* ends before xcd is empty and shortens or skips the boost.
 xdr delay enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; timer reset, 1 pf in about 3 ns
 xdi1 delayb delay vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverter on the rc
 xdi2 delayb delay delaystack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stacked

@@ -469,11 +469,12 @@ settled amplitude 127.1 ns or less after the edge at every corner, against a lim
 These times are printed in the post logs of the wake runs of the CI run at commit f56c803, on
 the extracted layout.
 
-The boost's delay capacitor is emptied within a few nanoseconds whenever en is low, so a
-power-down of any length is followed by a full boost. After 30 ns of power-down the output is
-within 1 dB 128.2 ns after en rises again (row rewake_short, ss_cold), and when en falls 40 ns
-into a wake-up and rises 20 ns later it is within 1 dB 135.2 ns after the last rising edge (row
-rewake_edge, ss_cold), in the same CI run.
+An NMOS on enb empties the boost's delay capacitor in about 3 ns, while the pull-downs
+collapse the bias lines sooner, so a power-down of a few nanoseconds shortens or skips the
+boost, and the wake-up after it can take longer than after a full power-down. After 30 ns of
+power-down the output is within 1 dB 128.2 ns after en rises again (row rewake_short,
+ss_cold), and when en falls 40 ns into a wake-up and rises 20 ns later it is within 1 dB
+135.2 ns after the last rising edge (row rewake_edge, ss_cold), in the same CI run.
 
 .. figure:: img/lna_wake.png
    :width: 100%

@@ -945,9 +945,10 @@ that the two share one ground and one length draw. Each output reaches its node 
 vb1 (xcf1) is also the RF ground of L_in's cold end, so it sits in lna_core at the vb1 pin
 rather than in the bias block. A wake boost shorts the three resistors for about 85 ns after en
 rises at ss_cold (58 ns at ff_cold), set by an 82 kohm and 1 pF delay. An NMOS on enb empties
-the delay capacitor within a few nanoseconds whenever en is low, so the boost runs in full
-after a power-down of any length and after an en edge inside the boost (benches and rows
-rewake_short and rewake_edge).
+the delay capacitor in about 3 ns whenever en is low, so the boost runs in full after the
+30 ns power-down of rewake_short and after the en edge of rewake_edge (benches and rows of
+the same names). A power-down of a few nanoseconds collapses the bias before the capacitor
+is empty, and the boost is then shortened or skipped.
 
 The vb1 sense loop (xm1r, xm1c, the cascode node with xcx, xmx, xmy, xmz and xmh, damped by
 xrbb) is broken by Tian's method between the bias block's gate1 and the gate of xm1r in the

@@ -79,9 +79,9 @@ The wake boost's timer (82 kohm and 1 pF) discharged only through its resistor. 
 30 ns power-down the timer was still charged, so the boost was skipped although the
 pull-downs had emptied the bias nodes. The rewake bench gave 193 ns at tt, and at ss_cold
 the output was still outside the 1 dB band 240 ns after the edge. An NMOS on enb (xdr) now
-empties the timer within a few nanoseconds of every power-down. Both rewake records take
-about 72 ns at tt (one bench that held both records then; they are now the benches
-rewake_short and rewake_edge).
+empties the timer within a few nanoseconds once en falls. Both rewake records take about
+72 ns at tt (one bench that held both records then; they are now the benches rewake_short
+and rewake_edge).
 
 Replica headroom
 ----------------

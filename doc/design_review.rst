@@ -157,10 +157,11 @@ and G1 to G3 from the runs that built it.
        skipped while the bias nodes have been pulled to vss. The output needs 193 ns at tt,
        and at ss_cold it is still outside the 1 dB band 240 ns after the edge.
      - high
-     - An NMOS on enb empties the timer's capacitor within a few nanoseconds of every
-       power-down. Two records hold the 200 ns at every corner: a 30 ns power-down, and an
-       edge that falls 40 ns into a wake-up and rises 20 ns later. Both take about 72 ns at
-       tt.
+     - An NMOS on enb empties the timer's capacitor within a few nanoseconds once en falls.
+       Two records hold the 200 ns at every corner: a 30 ns power-down, and an edge that
+       falls 40 ns into a wake-up and rises 20 ns later. Both take about 72 ns at tt. A
+       power-down of a few nanoseconds still shortens or skips the boost. No bench records
+       it.
      - rewake_short and rewake_edge at every corner (rows of the same names), and the records in
        tests/test_post.py.
    * - R9
