@@ -17,8 +17,10 @@ setup:
 tables: setup
 	$(PYTHON) tools/gmid.py --out build/gmid
 
+# then Mx.e and LU.b as their rule text reads, which the kit's deck passes in places
 layout: setup
 	$(PYTHON) tools/layout/lna_core.py
+	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds lna_core
 
 # magic's netlist of lna_core with its identical fingers joined, which signoff/lna.toml simulates
 # lna.toml's extract would check the joined file it names, so magic's own comes through lna_core.toml

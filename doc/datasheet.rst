@@ -564,7 +564,9 @@ lna_core measures 349.15 by 500.57 um (1.75e5 um2). `make layout` builds it into
 build/gds/lna_core.gds, with its LEF build/gds/lna_core.lef, from the gdstk scripts in
 tools/layout/. In the clean-clone CI run at commit f56c803, `signoff run
 signoff/lna_core.toml` finds it clean in the kit's DRC deck, in LVS (194 devices and 14
-ports) and in the LEF check. That DRC run leaves out the density and antenna rules.
+ports) and in the LEF check. That DRC run leaves out the density and antenna rules. `make
+layout` also checks rules Mx.e and LU.b as their text reads (tools/layout_rules.py), because
+the kit's deck passes some layouts that break them, and it fails on any violation.
 
 Pins are labelled at the core's edge on the layers below. Positions run along the named edge
 from the lower left corner of the core, and match the labels of build/gds/lna_core.gds and the

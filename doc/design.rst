@@ -1625,8 +1625,12 @@ Guard ring and substrate
 The input stage is enclosed by a p+ guard ring 1 um wide, contacted on Metal1 and Metal2 along
 its length and joined to the stage's Metal3 vss bus, and a p tap runs beside the follower
 column. The gain stage has the same ring. The buffer has p taps above and below its transistor
-stack, each row of the bias block has its own tap strip (p to vss in the NMOS rows, n to vdd in
-the PMOS rows), and each decap tile has its own p tap under its plate.
+stack, and one up the right side of M6's footer on its outer source strip, so that the left
+ends of the footer's 25 um fingers and of M6 lie within 20 um of a tie (LU.b). Each row of the
+bias block has its own tap strip (p to vss in the NMOS rows, n to vdd in the PMOS rows); the
+replica row, whose 20 um finger of xi2n reaches 21.2 um over its strip, has a second p strip
+over its devices. Each decap tile has its own p tap under its plate. Each segment cap's top
+plate stack keeps its Metal5 pad 0.24 um from the cap's bottom plate (M5.e).
 
 Checks
 ~~~~~~
@@ -1641,6 +1645,9 @@ Checks
    * - DRC
      - no violation in the kit's deck (density rules are not run on this cell, antenna rules
        are not run)
+   * - Mx.e and LU.b
+     - no violation in tools/layout_rules.py, which `make layout` runs after it builds the core
+       and which fails the build on any (see below)
    * - LVS
      - 142 devices and 12 ports match the schematic
    * - extraction
@@ -1661,6 +1668,17 @@ The planted fault, tests/faults/xcin_plate_via_missing.patch, leaves out the via
 the Metal3 wire of x and the Metal5 bottom plate of C_in, which also carries the x pin. The
 input stage's gate is then cut off from C_in and from the pin. The faults check applies it to a copy of the project, rebuilds the core and
 finds it in LVS, where port x lacks one cap_cmim bottom plate.
+
+Two rules pass the kit's deck where their text forbids the layout. The deck measures Mx.e (0.24
+um beside a line wider than 0.39 um over a run of more than 1 um; 0.22 and 0.3 um on Metal1)
+as the space from the metal to its own wide parts, in which a wide part's own copy in the metal
+shields it: a narrow line too close to a wide one is found, two wide lines too close are not.
+It passes LU.b for an n+ active of which any part lies within 20 um of a p tie, where the rule
+asks it of each part. tools/layout_rules.py
+checks both as written: Mx.e on Metal1 to Metal5 for any pair of edges with such a run where
+one edge lies on a wide part, and LU.b as the n+ active outside the nwells less each tie grown
+by a 64-sided polygon inside a 20 um circle. Its tests in tests/test_layout_rules.py draw small
+cells with known answers.
 
 Joined netlist
 ~~~~~~~~~~~~~~

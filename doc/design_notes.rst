@@ -672,3 +672,18 @@ rewake_edge records take 69 core-minutes of it, 217 to 275 s a run on the joined
 9.6 (106 to 121 s a corner). The run was not repeated on two cores. The wall time above the
 core-minutes over 8 comes from the tests, the layout and extraction, and the faults, which run
 one after the other.
+
+Layout rules that the kit's deck passes
+---------------------------------------
+
+The kit's KLayout deck finds no violation in layouts that break rules Mx.e and LU.b as their
+text reads. Its Mx.e finds a narrow line too close to a wide one but not two wide lines, so a
+1.44 um Metal5 pad 0.23 um from a wide plate passes. Its LU.b passes an n+ active if any part of
+it lies within 20 um of a tie, so the far end of a long finger passes.
+
+The core meets both. The top plate stack of each segment cap keeps its Metal5 pad 0.24 um above
+the cap's bottom plate. The bias block's replica row has a second tap strip over its devices,
+because the 20 um finger of xi2n reaches 21.2 um above the row's lower strip. A tie runs up the
+right side of the buffer's M6 footer on its outer source strip. tools/layout_rules.py checks
+both rules as written, and `make layout` runs it and fails on any violation. On the core drawn
+now it finds none (`make layout`, and doc/design.rst, Checks).

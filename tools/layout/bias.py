@@ -138,6 +138,8 @@ PORT_WIDTH = 2.0
 SPINE = 4.0
 RAIL = 3.0
 CORRIDOR_MARGIN = 1.5
+# greatest space from n+ active to a substrate tie (LU.b)
+LATCHUP_REACH = 20.0
 
 
 def snap(value):
@@ -367,6 +369,8 @@ def build_rows(cells):
         row.width = area
         row.height = top + 1.0
         row.active_top = top
+        layer, datatype = kit.LAYER["m1"]
+        row.m1_top = max(p.bounding_box()[1][1] for p in row.cell.get_polygons(layer=layer, datatype=datatype))
     return rows
 
 
@@ -599,16 +603,23 @@ def build():
             for t in (t for placed in tracks.values() for t in placed if t[0] == net):
                 kit.via_array(top, "via3", x0 + 0.1, t[3] + 0.05, x1 - 0.1, t[4] - 0.05)
 
-    # taps and wells
+    # taps and wells; a second p strip over a tall nmos row (LU.b)
     for row, y in zip(rows, row_y):
         if row.kind not in ("pmos", "nmos"):
             continue
         net = "vdd" if row.kind == "pmos" else "vss"
         kind = "n" if row.kind == "pmos" else "p"
         x0, x1 = spines[net][0][0] + 0.3, spines[net][1][1] - 0.3
-        strip = kit.tap(top, kind, x0, y, x1, y + 0.4)
-        for s0, s1 in spines[net]:
-            kit.via_stack(top, "m1", "m4", s0 + 0.3, strip[1] + 0.05, s1 - 0.3, strip[3] - 0.05)
+        levels = [y]
+        if row.kind == "nmos" and row.active_top - 0.4 > LATCHUP_REACH - 1.0:
+            level = max(row.active_top + 0.45, row.m1_top + 0.2)
+            if level + 0.4 > row.height - 0.1:
+                raise SystemExit(f"no room for a tap strip over the {row.name} row")
+            levels.append(snap(y + level))
+        for level in levels:
+            strip = kit.tap(top, kind, x0, level, x1, level + 0.4)
+            for s0, s1 in spines[net]:
+                kit.via_stack(top, "m1", "m4", s0 + 0.3, strip[1] + 0.05, s1 - 0.3, strip[3] - 0.05)
         if row.kind == "pmos":
             kit.nwell(top, x0 - 0.31, y - 0.31, x1 + 0.31, y + row.active_top + 0.96)
 

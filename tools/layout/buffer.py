@@ -110,6 +110,13 @@ def build():
     kit.contact_array(cell, column_x + 0.07, bottom_tap + TAP + 0.15, column_x + TAP - 0.07, top_tap - 0.15)
     kit.via_stack(cell, "m1", "m3", tap_x + 0.1, bottom_tap + 0.12, column_x - 0.3, bottom_tap + TAP - 0.12)
 
+    # tie beside m6f on its outer source (LU.b)
+    if DEVICES["xm6f"][3] % 2:
+        raise SystemExit("xm6f needs an even finger count to end on a source strip")
+    tie_x = m6f.right + 0.5
+    tie = kit.tap(cell, "p", tie_x, m6f.bottom, tie_x + TAP, m6f.top)
+    kit.rect(cell, "m1", m6f.strips[-1][0], tie[1], tie[2], tie[3])
+
     # output capacitor
     stack_x = column_x + TAP + 1.0
     o5_low = m6.drain[1] + PULLBACK

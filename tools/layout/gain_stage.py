@@ -153,6 +153,8 @@ PORT = 2.0
 CONTROL_PORT = 1.0
 CAP_GAP = 1.9
 TIER_GAP = 3.8
+# cap stack pad clear of its plate (M5.e)
+STACK_RISE = 0.6 + kit.WIDE_SPACE["m5"] + 0.42
 BAND_PITCH = 0.8
 FEED_PITCH = 0.7
 TRACK = 0.3
@@ -552,7 +554,7 @@ def build():
         cap = "xccg" + name[3:]
         x0, y0, x1, y1 = caps[cap]
         x = lines[name]
-        stack_y = y1 + 0.6 + 0.65
+        stack_y = y1 + STACK_RISE
         via_stack(top, "m4", "tm1", x - 0.3, stack_y, x + 0.3, stack_y + 0.6)
         rect(top, "tm1", x - 1.0, y1 - 1.5, x + 1.0, stack_y + 1.02)
 
@@ -572,7 +574,7 @@ def build():
         line = lines[name]
         rect(top, "m2", x - 0.145, y, line + 0.3, y + 0.3)
         via_stack(top, "m2", "m4", line - 0.25, y + 0.05, line + 0.25, y + 0.25)
-        cap_y = caps["xccg" + name[3:]][3] + 0.6 + 0.65
+        cap_y = caps["xccg" + name[3:]][3] + STACK_RISE
         rect(top, "m4", line - 0.3, min(y, cap_y), line + 0.3, band[name] + 0.4)
 
     # xrcg from the enh port up to the cga feed

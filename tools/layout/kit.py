@@ -44,6 +44,8 @@ VIA_RULE = {
 }
 METAL_WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64}
 METAL_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+# space beside wide lines (Mx.e)
+WIDE_SPACE = {"m1": 0.22, "m2": 0.24, "m3": 0.24, "m4": 0.24, "m5": 0.24}
 
 GRID = 0.005
 

@@ -36,7 +36,9 @@ figure includes them.
 
 The core (everything above but the inductors) is drawn by gdstk scripts in tools/layout/ from
 the kit's PCells, each inductor port on the edge that faces its spiral. It measures 349.2 by
-500.6 um (0.175 mm2) and is clean in the kit's DRC deck, in LVS and against its LEF. Every row
+500.6 um (0.175 mm2) and is clean in the kit's DRC deck, in LVS and against its LEF, and in
+tools/layout_rules.py, which `make layout` runs for two rules (Mx.e and LU.b) that the kit's
+deck passes in places where their text forbids the layout. Every row
 below is simulated on its capacitance-only extraction, and the layout script computes each RF
 and return wire's resistance for the rows that add them.
 
@@ -135,7 +137,8 @@ die_vdd_peak row is out of reach, and for steps, whose delay_change row is open
 
 `make layout` builds build/gds/lna_core.gds, its LEF and the wire table build/gds/wires.inc
 from the scripts in tools/layout/, generating the kit's PCells through KLayout on the first
-run. The wired benches read the committed copy benches/wires.inc, which `make wires` renews
+run, then checks it with tools/layout_rules.py and fails on any violation. The wired benches
+read the committed copy benches/wires.inc, which `make wires` renews
 and `signoff run signoff/lna_core.toml` holds equal to the built one. `make signoff` runs the whole sign-off:
 `signoff run signoff/lna.toml` over every corner, mismatch, the model and the planted faults
 on the extracted core, then `signoff run signoff/lna_core.toml` for DRC, LVS, extraction, the
@@ -167,7 +170,7 @@ S21, S11, NF and supply gain beside the transistors'. The datasheet is doc/datas
 | `signoff` | the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models and the sg13g2_buf_1 cell of the enable driver |
-| python3 with numpy, pytest, matplotlib, gdstk | post-processing, sizing tables, layout scripts and tests (requirements.txt) |
+| python3 with numpy, pytest, matplotlib, gdstk, klayout | post-processing, sizing tables, layout scripts, the layout rule check and tests (requirements.txt) |
 | KLayout 0.30 | the kit's PCells, generated one device at a time in batch mode, the kit's DRC deck, and the picture of the layout |
 | Magic and netgen | extraction and LVS, both run by `signoff` |
 | GNU make, patch | the Makefile, and the planted faults of the sign-off |
@@ -182,6 +185,7 @@ S21, S11, NF and supply gain beside the transistors'. The datasheet is doc/datas
 | model/ | the Python model: its decks and bench, the nodal two-port network, and the pulse trains |
 | tools/plots.py | the datasheet's figures, from the runs of `make plots` |
 | tools/join_fingers.py | the joined netlist of lna_core from Magic's (`make joined`) |
+| tools/layout_rules.py | rules Mx.e and LU.b on the built core, as their text reads (`make layout`) |
 | tools/mismatch_terms.py | each MOS instance's term in the power's spread over mismatch |
 | tools/gmid.py | the gm/ID, f_T, gamma and off-current tables of the kit's MOS devices |
 | tools/layout/ | one gdstk script a block, lna_core.py that assembles the core, kit.py (PCells, taps, vias, fingered MOS) and render.py |
