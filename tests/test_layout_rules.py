@@ -50,10 +50,13 @@ def pad_beside_plate(space, metal="m5"):
     return draw
 
 
-def test_pad_closer_than_the_wide_space_is_found_where_it_is(tmp_path):
-    places = found(tmp_path, pad_beside_plate(0.23))["M5.e"]
+def only(places):
     assert len(places) == 1
-    x, y = places[0]
+    return places[0]
+
+
+def test_pad_closer_than_the_wide_space_is_found_where_it_is(tmp_path):
+    x, y = only(found(tmp_path, pad_beside_plate(0.23))["M5.e"])
     assert x == pytest.approx(2.72, abs=0.01)
     assert y == pytest.approx(10.115, abs=0.01)
 
@@ -121,9 +124,7 @@ def test_a_finger_within_reach_passes(tmp_path):
 
 
 def test_only_the_far_end_of_a_long_finger_is_found(tmp_path):
-    places = found(tmp_path, finger(25.0))["LU.b"]
-    assert len(places) == 1
-    x, y = places[0]
+    x, y = only(found(tmp_path, finger(25.0))["LU.b"])
     assert x == pytest.approx(0.4, abs=0.01)
     assert y == pytest.approx(22.5, abs=0.05)
 

@@ -13,18 +13,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "activ": (1, 0),
-    "psd": (14, 0),
-    "nsd_block": (7, 21),
-    "nwell": (31, 0),
-    "pwell_block": (46, 21),
-    "m1": (8, 0),
-    "m2": (10, 0),
-    "m3": (30, 0),
-    "m4": (50, 0),
-    "m5": (67, 0),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent / "layout"))
+import kit  # noqa: E402
+
+LAYERS = {name: kit.LAYER[name] for name in ("activ", "psd", "nwell", "m1", "m2", "m3", "m4", "m5")}
+LAYERS.update({"nsd_block": (7, 21), "pwell_block": (46, 21)})
 # metal: (wide line over, least space beside it)
 WIDE = {"m1": (0.3, 0.22), "m2": (0.39, 0.24), "m3": (0.39, 0.24), "m4": (0.39, 0.24), "m5": (0.39, 0.24)}
 RUN = 1.0
