@@ -1674,11 +1674,10 @@ um beside a line wider than 0.39 um over a run of more than 1 um; 0.22 and 0.3 u
 as the space from the metal to its own wide parts, in which a wide part's own copy in the metal
 shields it: a narrow line too close to a wide one is found, two wide lines too close are not.
 It passes LU.b for an n+ active of which any part lies within 20 um of a p tie, where the rule
-asks it of each part. tools/layout_rules.py
-checks both as written: Mx.e on Metal1 to Metal5 for any pair of edges with such a run where
-one edge lies on a wide part, and LU.b as the n+ active outside the nwells less each tie grown
-by a 64-sided polygon inside a 20 um circle. Its tests in tests/test_layout_rules.py draw small
-cells with known answers.
+asks it of each part. tools/layout_rules.py checks both as written: Mx.e on Metal1 to Metal5
+for any pair of edges with such a run where one edge lies on a wide part, and LU.b as the n+
+active outside the nwells less each tie grown by a 64-sided polygon inside a 20 um circle. Its
+tests in tests/test_layout_rules.py draw small cells with known answers.
 
 Joined netlist
 ~~~~~~~~~~~~~~

@@ -71,16 +71,16 @@ def wide_space(layout, metal, wide, space):
     return found
 
 
-def far_from_ties(layout, cell):
+def far_from_ties(layout, cell, activ):
     """Parts of n+ active outside an nwell beyond REACH of every p+ tie."""
-    activ = region(layout, cell, "activ")
+    psd = region(layout, cell, "psd")
     pwell = db.Region(cell.bbox()) - region(layout, cell, "nwell") - region(layout, cell, "pwell_block")
-    n_active = (activ - region(layout, cell, "psd") - region(layout, cell, "nsd_block")) & pwell
-    ties = activ & region(layout, cell, "psd") & pwell
+    n_active = (activ - psd - region(layout, cell, "nsd_block")) & pwell
+    ties = activ & psd & pwell
     radius = units(layout, REACH)
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CORNERS)),
                                   round(radius * math.sin(2 * math.pi * k / CORNERS))) for k in range(CORNERS)])
-    reach = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
+    reach = ties.minkowski_sum(circle)
     reach.merge()
     return [part.bbox().center() for part in (n_active - reach).each()]
 
@@ -88,14 +88,15 @@ def far_from_ties(layout, cell):
 def check(path, top):
     """{rule: [places in um]} for the cell top of the layout at path."""
     layout, cell = read(path, top)
+    activ = region(layout, cell, "activ")
     metals = {name: region(layout, cell, name) for name in WIDE}
-    if region(layout, cell, "activ").is_empty() or all(shapes.is_empty() for shapes in metals.values()):
+    if activ.is_empty() or all(shapes.is_empty() for shapes in metals.values()):
         raise LayoutError(f"{path}: {top} has no active area or no metal1 to metal5, so nothing to check")
     found = {}
     for name, (wide, space) in WIDE.items():
         rule = f"M{name[1]}.e"
         found[rule] = [(p.x * layout.dbu, p.y * layout.dbu) for p in wide_space(layout, metals[name], wide, space)]
-    found["LU.b"] = [(p.x * layout.dbu, p.y * layout.dbu) for p in far_from_ties(layout, cell)]
+    found["LU.b"] = [(p.x * layout.dbu, p.y * layout.dbu) for p in far_from_ties(layout, cell, activ)]
     return found
 
 
